@@ -1,0 +1,69 @@
+# The command line: apc::main dispatches to one proc a command; help texts live here.
+
+namespace eval apc {
+    variable commands [dict create \
+        help  {help ?CMD?
+    The commands, or one command's use.} \
+        views {views CELL
+    Writes build/views/CELL/: CELL.gds (Magic), CELL.lef (Magic, SITE apc_site),
+    CELL.spice (Magic extraction with parasitic capacitance, the cell table's port order)
+    and CELL.v (the functional model from cells/cells.tcl).} \
+        check {check CELL
+    The kit's KLayout DRC (run_drc.py --no_density) on the cell alone, then netgen LVS with
+    the kit's setup against cells/CELL/CELL.cdl. Writes build/check/CELL/. Exit 0 clean,
+    1 on a violation or a mismatch, 2 on a bad call.} \
+    ]
+}
+
+# Run one command line; the exit code: 0 done, 1 a failure or a finding, 2 a bad call.
+proc apc::main {argv} {
+    variable commands
+    set code [catch {
+        set argv [lassign $argv command]
+        if {$command eq "" || $command eq "help"} {
+            help {*}$argv
+        } elseif {[dict exists $commands $command]} {
+            cmd_$command {*}$argv
+        } else {
+            refuse "unknown command '$command'; 'tclsh apc.tcl help' lists them"
+        }
+    } result options]
+    if {!$code} {
+        return [expr {$result eq "" ? 0 : $result}]
+    }
+    puts stderr $result
+    switch -- [lindex [dict get $options -errorcode] 1] {
+        USAGE { return 2 }
+        TOOL { return 1 }
+        default { puts stderr [dict get $options -errorinfo]; return 1 }
+    }
+}
+
+proc apc::help {args} {
+    variable commands
+    if {[llength $args] > 1} {
+        refuse "help takes one command at most"
+    }
+    if {[llength $args]} {
+        set name [lindex $args 0]
+        if {![dict exists $commands $name]} {
+            refuse "unknown command '$name'; 'tclsh apc.tcl help' lists them"
+        }
+        puts "tclsh apc.tcl [dict get $commands $name]"
+        return 0
+    }
+    puts "tclsh apc.tcl COMMAND ...: the apc cell library's command. Every command writes under build/."
+    dict for {name text} $commands {
+        puts "  [lindex [split $text \n] 0]"
+    }
+    puts "'tclsh apc.tcl help CMD' tells more."
+    return 0
+}
+
+# One CELL argument and nothing else.
+proc apc::one_cell {command words} {
+    if {[llength $words] != 1 || [string match -* [lindex $words 0]]} {
+        refuse "usage: tclsh apc.tcl $command CELL"
+    }
+    return [lindex $words 0]
+}

@@ -1,0 +1,1 @@
+package ifneeded apc 0.1 [list source [file join $dir apc.tcl]]

@@ -1,0 +1,32 @@
+# apc views CELL: one batch script per view, into build/views/CELL/.
+
+proc apc::cmd_views {args} {
+    set cell [one_cell views $args]
+    sources $cell
+    set target [path build views $cell]
+    set tmp [scratch $target]
+    try {
+        views_into $cell $tmp
+    } on error {message options} {
+        # The run folder stays outside build/ with the logs that the message names.
+        return -options $options $message
+    }
+    publish $tmp $target
+    puts "apc views $cell: build/views/$cell/ holds $cell.gds $cell.lef $cell.spice $cell.v"
+    return 0
+}
+
+proc apc::views_into {cell folder} {
+    magic gds.tcl $cell $folder [file join $folder gds.log]
+    magic lef.tcl $cell $folder [file join $folder lef.log]
+    # A LEF whose signal pins the router can't reach is no view (design-review O5).
+    set faults [pin_faults [file join $folder $cell.lef] $cell]
+    if {[llength $faults]} {
+        return -code error -errorcode {APC TOOL} "apc: the LEF of $cell breaks the pin-access rule:\n[join $faults \n]"
+    }
+    magic ext.tcl $cell $folder [file join $folder ext.log] {APC_EXT pex}
+    set log [file join $folder verilog.log]
+    if {[catch {exec tclsh [path scripts verilog.tcl] $cell $folder > $log 2>@1}]} {
+        failed "scripts/verilog.tcl" $log
+    }
+}

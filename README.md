@@ -1,0 +1,46 @@
+# apc: compressor cells for IHP SG13G2
+
+Standard cells for multiply-accumulate datapaths that share a die with an RF front end: 4-2, 6-2
+and 5-2 compressors with their full adders, XOR gates and helpers, on a taller row (5.88 um) whose
+every cell closes its own guard rings. The wells are biased apart from the rails (VNW, VPW).
+Cells and their state: `cells/cells.tcl` is the cell table; signoff/pending lists what is not
+built yet. Drawn now: tap_1, inv_1.
+
+## Commands
+
+    make -j                          every view of every drawn cell, into build/views/CELL/
+    make test                        the tests, then signoff; what CI runs
+    tclsh apc.tcl views CELL         GDS, LEF, extracted netlist with parasitic capacitance, Verilog
+    tclsh apc.tcl check CELL         the kit's DRC (run_drc.py --no_density), then netgen LVS
+    tclsh apc.tcl help               the commands; 'help CMD' for one
+    make layouts                     redraw cells/CELL/CELL.mag from cells/CELL/draw.tcl
+    make update-views                copy built LEF and Verilog into views/ for a commit
+
+A bad call (unknown cell, missing .mag or CDL, a garbled CDL) prints one line and exits 2 with
+nothing written. A tool that fails prints its log's path and last lines and exits 1; build/
+stays as it was. `apc.tcl check` exits 1 on a DRC violation or an LVS mismatch.
+
+## Sign-off
+
+`signoff run signoff/apc.toml` is the project's sign-off; `signoff help` is its manual. Its
+last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands on signoff/pending. CI fails on SIGNOFF FAIL and SIGNOFF ERROR.
+
+## Tools
+
+Magic, netgen, KLayout with the kit's DRC deck, Icarus Verilog, Tcl 8.6, GNU make, patch,
+`signoff`, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `.ci/run` installs what is
+missing from Debian's packages and fails when a tool is still missing. PYTHON_EXE names a
+Python with the klayout module, for the kit's run_drc.py.
+
+## Where things are
+
+    apc.tcl, lib/                 the command (Tcl package apc)
+    template/                     the row template: numbers, Magic drawing procs, site.lef
+    cells/CELL/                   draw.tcl (hand-placed coordinates), CELL.mag, CELL.cdl
+    scripts/magic/                one Magic batch script per view: draw, gds, lef, ext
+    scripts/verilog.tcl           the functional model, from the cell table
+    views/lef, views/verilog      committed views; each names its generator
+    signoff/                      apc.toml, the locked apc.limits.toml, pending
+    tests/                        tcltest files; cases/ (own inputs), faults/ (planted bugs)
+    docs/                         template.md, review.md, ci-budget.md

@@ -1,0 +1,94 @@
+# The row template
+
+`template/template.tcl` holds every number below; `template/draw.tcl` draws the shared parts
+(rails, lines, strips, half-rungs, islands, NWell) and `template/site.lef` defines the site.
+Each number comes with the rule of the kit's DRC deck that sets it (names as in the kit's
+`main_rules.md` and `extra_rules.md`). Lengths are in um; y is measured from the VSS edge.
+
+The figures were checked by these runs, all on 2026-12-19: `signoff run signoff/apc.toml`
+(drc: each cell between taps, extra rules included; abutment: every pair and flip) and
+`tclsh apc.tcl check CELL` (the kit's `run_drc.py --no_density`, extra rules included, on the
+cell with nothing beside it). Both found no violation in tap_1 and inv_1.
+
+## Row and site
+
+| number | value | why |
+|---|---|---|
+| height | 5.88 | 14 Metal1 tracks of 0.42. It holds an NMOS of 0.74 and a PMOS of 1.16 in one finger with both gate contacts inside the rings (the stack below sums to 3.98 + Wn + Wp). |
+| site `apc_site` | 0.48 x 5.88 | The Metal2 pitch of the kit's technology LEF (VERTICAL, PITCH 0.48, OFFSET 0). CLASS CORE, SYMMETRY Y. Every cell is a whole number of sites. |
+| Metal1 pin tracks | y = 0.42 k | The technology LEF's Metal1 pitch and offset. Every signal pin crosses one. |
+| Metal2 pin tracks | x = 0.48 k, k >= 1 | Every signal pin holds a Via1 centred on one: Metal1 0.21 x 0.29 around the 0.19 cut (V1.c 0.01, V1.c1 0.05). `apc.tcl views` refuses a LEF that breaks this (`lib/lef.tcl`). |
+
+## The stack, bottom row, normal orientation
+
+| y | part | rule behind it |
+|---|---|---|
+| -0.15 .. 0.15 | VSS rail, Metal1, full width, centred on the edge | 0.30 wide at most, so that M1.b (0.18) applies beside it, not M1.e (0.22 beside lines wider than 0.30) |
+| -0.535 .. 0.535 | VPW line, Metal2, full width, centred on the edge | covers the island Via1 (0.34 .. 0.53) with M2.c's 0.005; the 1.07 width follows |
+| 0.27 .. 0.57 | outer p+ strip (tie Activ, pSD) | Cnt.c: 0.07 of Activ around the tie Cont at 0.34 .. 0.50 |
+| 0.33 .. 0.64 | Metal1 islands, 0.30 x 0.31 | 0.18 above the rail (M1.b); area 0.093 (M1.d 0.09); Via1 0.01 inside at the bottom (V1.c) and 0.055 at the sides (V1.c1) |
+| 0.90 | NMOS Activ starts | the strip's pSD ends at 0.60 (pSD.c1 0.03); pSD.j keeps 0.30 to an NFET gate |
+| 1.64 | NMOS Activ ends (Wn 0.74 in one finger) | the gate-contact zone above it |
+| 1.64 .. 2.19 | NMOS gate-contact zone, 0.55 | Gat.c 0.18 of gate-width poly past the Activ, a 0.30 pad (Cnt.a 0.16, Cnt.d 0.07), Gat.d 0.07 to the strip; the pad's Cont lies 0.25 from the Activ (Cnt.e 0.14) |
+| 2.19 .. 2.49 | inner p+ strip | 0.30 tall, as the outer strip |
+| 2.73 | NWell edge | NW.f: 0.24 from a P+ tie |
+| 2.97 .. 3.27 | inner n+ strip | NW.e: 0.24 inside the NWell |
+| 3.27 .. 3.82 | PMOS gate-contact zone, 0.55 | as the NMOS zone |
+| 3.82 .. 4.98 | PMOS Activ (Wp 1.16 in one finger) | pSD.i: pSD 0.30 past the PFET gate ends at 5.28; pSD.d1: 0.03 to the n+ strip |
+| 5.31 .. 5.61 | outer n+ strip | the outer p+ strip's mirror |
+| 5.24 .. 5.55 | Metal1 islands | the VSS islands' mirror |
+| 5.345 .. 6.415 | VNW line, Metal2 | the VPW line's mirror |
+| 5.73 .. 6.03 | VDD rail, Metal1 | the VSS rail's mirror |
+| 6.12 | NWell top | NW.e: 0.24 past the VDD edge, so the flipped row's NWell merges with it (NW.b) |
+
+Wider devices take fingers: Wn + Wp <= 1.90 in one finger.
+
+## Across the row
+
+| number | value | why |
+|---|---|---|
+| half-rungs | Activ 0.25 wide at each side edge, outer strip to inner strip, both rings | pSD.a: 0.25 + 2 x 0.03 of pSD is 0.31 in a cell alone; two abutted halves make one rung of 0.50 |
+| NWell past the side edges | 0.24 | NW.e around the n+ half-rung of a cell alone, as the kit's cells do |
+| islands from the side edges | 0.09 | Cnt.b (0.18) and M1.b (0.18) across a junction with a mirrored neighbour |
+| rings and ties | every cell | The rungs join each inner strip to its contacted outer strip: NBL.e (the deck grows nBuLay under an NWell over 2.99 both ways, and flags an n+ strip not joined to a contact within 1.0) and LU.d, LU.d1 (no tie Activ more than 6.00 from a Cont, along the Activ). A cell wider than about 8 um adds inner rungs or strapped inner contacts. |
+| bulks | every NMOS on VPW, every PMOS on VNW | The ties never touch the rails: the islands' Via1 go up to the VPW and VNW lines. Source straps reach the rails on Metal1 between the islands. |
+
+## tap_1 and the power grid
+
+A Via1 anywhere on a rail lands on the VNW or VPW line above it (second review, case 1;
+`tests/template.test` shows it on inv_1's LEF). So the block's grid can't reach VDD and VSS
+through the rails' edges. tap_1 (four sites) gives it a way in:
+
+- A VSS branch of Metal1 (0.30 wide) rises from the rail to a Metal2 pad at x 1.44, y 2.10 .. 2.80;
+  a VDD branch falls from its rail to a Metal2 pad at x 0.48, y 3.08 .. 3.78. Each branch reaches
+  its pad through two Via1.
+- The pads are 0.30 x 0.70, on Metal2 tracks 0.96 apart, so that a Via2 and a Via3 of two cuts
+  each fit (0.19 cuts, 0.22 apart, 0.05 end enclosure), and two Metal4 stripes over one tap
+  stay apart.
+- tap_1 has SYMMETRY X alone: a tap is never mirrored left to right, so VDD stays at x 0.48.
+- Its middle column ties both rings: a p+ column contacted from the outer to the inner strip,
+  strapped to the VPW Via1, and an n+ column the same toward VNW.
+
+A probe run of OpenROAD's pdngen on a few rows of inv_1 and tap_1 (out of the repository) found
+that a plain Metal1-to-Metal4 connection drops a Via1 on the rails under the lines, a short that
+`check_power_grid` does not see. Built in two passes, the grid held all four nets with no
+short: VNW and VPW as their own domain first (Metal2 followpins on the lines), then VDD and VSS
+with Metal4 stripes over the tap pads. The block's own script comes with the block.
+
+### Tap distance
+
+`tap_pitch` is 48.00 (100 sites). The rails are fed only at the taps, so the pitch is set by the
+rails' current:
+
+- Metal1 carries 1 mA per um of width (the technology LEF's DCCURRENTDENSITY AVERAGE 1), so a
+  0.30 rail carries 0.30 mA.
+- Assumed load: 1.5 uA per um of row. That is 5 fF per um switched with activity 0.5 at 1.2 V and
+  500 MHz. It is an assumption, not a measurement; characterisation will replace it.
+- A rail is shared by two rows and fed from taps at pitch L, so it carries 1.5 uA x L at a tap.
+  Electromigration bounds L at 0.30 mA / 1.5 uA = 200 um.
+- IR drop at mid-span is 2 x 1.5 uA x 0.45 ohm/um x L^2 / 8. The 0.45 ohm/um is the technology
+  LEF's RPERSQ 0.135 over 0.30 um. At 48 um this is 0.39 mV, 0.03% of 1.2 V.
+
+48 um leaves four times the electromigration bound, for cells that draw more than assumed and for
+the peak currents that the noise benches will measure. `tests/template.test` holds the pitch to a
+quarter of the bound.
