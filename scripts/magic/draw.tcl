@@ -1,15 +1,8 @@
 # Magic batch script: draw one cell from cells/CELL/draw.tcl and save cells/CELL/CELL.mag.
 # Usage: APC_CELL=inv_1 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/magic/draw.tcl
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-set cell $env(APC_CELL)
-# Magic falls back to another technology when the kit's is missing: refuse to go on.
-if {[tech name] ne "ihp-sg13g2"} {
-    puts "APC ERROR: Magic runs technology [tech name], not ihp-sg13g2; is PDK_ROOT right?"
-    quit -noprompt
-}
+source [file join [file dirname [info script]] common.tcl]
 source [file join $root template template.tcl]
 source [file join $root template draw.tcl]
-drc off
 snap internal
 cellname create $cell
 load $cell

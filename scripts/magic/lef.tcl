@@ -1,19 +1,9 @@
 # Magic batch script: the LEF abstract of one cell, on the template's SITE.
 # Env: APC_CELL (the cell), APC_OUT (the folder to write CELL.lef into).
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-set cell $env(APC_CELL)
-# Magic falls back to another technology when the kit's is missing: refuse to go on.
-if {[tech name] ne "ihp-sg13g2"} {
-    puts "APC ERROR: Magic runs technology [tech name], not ihp-sg13g2; is PDK_ROOT right?"
-    quit -noprompt
-}
+source [file join [file dirname [info script]] common.tcl]
 source [file join $root template template.tcl]
 source [file join $root cells cells.tcl]
-drc off
-locking disable
-addpath [file join $root cells $cell]
-load $cell
-select top cell
+apc_load
 property LEFclass CORE
 property LEFsite [apc::template::get site]
 property LEFsymmetry [dict get $apc::cells::table $cell symmetry]

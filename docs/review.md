@@ -29,6 +29,6 @@ reckoning that would show it.
 
 | case | what | held? | done |
 |---|---|---|---|
-| 1 | VDD and VSS can't be reached from the upper grid: a Via1 on a rail lands on the VNW or VPW line | Held: `tests/template.test` (template-4) finds every Via1 position on inv_1's rails under a line; a probe run of pdngen drew such a Via1 stack, a short. | Fixed in the template: tap_1 carries Metal1 branches from each rail to a Metal2 pad in the middle band (VDD at x 0.48, VSS at x 1.44), template-5 holds them clear of the lines; the pitch is set by electromigration and IR drop in docs/template.md. The block's grid comes with the block: `command:block:tap_pads`. |
+| 1 | VDD and VSS can't be reached from the upper grid: a Via1 on a rail lands on the VNW or VPW line | Held: `tests/template.test` (template-4) finds every Via1 position on inv_1's rails under a line; a probe run of pdngen drew such a Via1 stack, a short. | Fixed in the template: tap_1 carries Metal1 branches from each rail to a Metal2 pad in the middle band (VDD at x 0.48, VSS at x 1.44), template-5 holds them clear of the lines; the pitch is set by electromigration and IR drop in docs/template.md. The case stays as a [[fault]] row of signoff/apc.toml, via1_on_rail: a Via1 on inv_1's VSS rail, which signoff's lvs catches as VSS shorted to VPW. The block's grid comes with the block: `command:block:tap_pads`. |
 | 2 | characterising cmp62_1 overruns CI on two cores | Held as reckoned: 50 groups x 49 points x 3.3 s is 135 core-minutes a corner, 270 for typ and slow, against 220 on two cores. | Not built yet: `command:char:budget` carries the rule. |
 | 3 | Liberty keeps only the slowest side state, so hold analysis is optimistic | Held by reasoning: Cout1 = (I1^I2^I3^I4) ? I5 : I4 is one mux delay from I4 with the select settled, three levels with it switching; a table of the slowest state gives both. | Not built yet: `command:char:fastest_state` carries the rule. |
