@@ -6,26 +6,27 @@ time. A figure for 2 cores is extrapolated, not measured, and says so.
 
 ## .ci/run, a fresh clone with an empty HOME
 
-From `build/ci-times.txt` of that run (tap_1 and inv_1 drawn).
+From `build/ci-times.txt` of the last such run, at the commit that added the via1_on_rail
+fault (tap_1 and inv_1 drawn).
 
 | part | wall | CPU | core-minutes |
 |---|---|---|---|
 | tools: check, install what is missing | not timed | not timed | nothing was missing, so it only looked up paths |
-| views from clean (`make -j views`, 2 cells) | 1.7 s | 3.3 s | 0.06 |
-| `make test` (tests, then signoff run) | 163.8 s | 238.7 s | 4.0 |
-| views and tests | 165.5 s | 242.0 s | 4.0 |
+| views from clean (`make -j views`, 2 cells) | 1.9 s | 3.6 s | 0.06 |
+| `make test` (tests, then signoff run) | 138.3 s | 196.3 s | 3.3 |
+| views and tests | 140.2 s | 199.9 s | 3.3 |
 
 Within `make test`, per test file (the wall times that `tests/all.tcl` prints):
 
 | file | wall | what costs |
 |---|---|---|
-| check.test | 138.4 s | five whole `apc.tcl check` runs, about 27 s each, one after another; the kit's DRC deck is most of each |
-| views.test | 5.2 s | `signoff extract` of each cell |
-| cli.test | 2.3 s | one `apc.tcl views` |
-| template.test | 1.2 s | a redraw of every cell |
-| cells.test, lef.test, verilog.test | 1.0 s together | |
+| check.test | 115.0 s | five whole `apc.tcl check` runs, about 23 s each, one after another; the kit's DRC deck is most of each |
+| views.test | 3.5 s | `signoff extract` of each cell |
+| cli.test | 2.0 s | one `apc.tcl views` |
+| template.test | 0.9 s | a redraw of every cell |
+| cells.test, lef.test, verilog.test | 0.7 s together | |
 
-signoff run took the rest, about 16 s of wall time.
+signoff run took the rest, about 16 s of wall time; its drc and abutment checks run side by side.
 
 ## Each signoff check
 
@@ -41,6 +42,7 @@ Every such run carries about 1 s of wall time and 2 s of CPU to start signoff.
 | pex | 2.2 s | 4.0 s | |
 | lef, original | 1.7 s each | 3.1 s each | |
 | lock, rebuilt | 1.5 s, 1.2 s | 2.3 s, 2.1 s | |
+| faults | 4.5 s | 8.6 s | via1_on_rail: Magic and lvs on a patched copy |
 | liberty, arcs, spec, goals, routed | about 1 s each | about 2 s each | nothing to run yet: no Liberty, bench or block |
 
 ## Per cell
