@@ -1,5 +1,5 @@
 # apc check CELL: the kit's DRC on the cell alone, then netgen LVS against its CDL.
-# The reports stay in build/check/CELL/ whatever the verdict; a tool that fails leaves nothing.
+# The reports stay in build/check/CELL/ whatever the verdict; a tool that fails leaves build/ as it was.
 
 proc apc::cmd_check {args} {
     set cell [one_cell check $args]
