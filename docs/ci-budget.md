@@ -50,7 +50,7 @@ Every such run carries about 1 s of wall time and 2 s of CPU to start signoff.
 | command | wall | CPU | run |
 |---|---|---|---|
 | `tclsh apc.tcl views inv_1` | 1.6 s | 1.6 s | four Magic and Tcl runs |
-| `tclsh apc.tcl check inv_1` | 32.0 s | 36.7 s | `time`, the kit's DRC 30 s of it |
+| `tclsh apc.tcl check inv_1` | 32.0 s | 36.7 s | `time`; run_drc.py alone on inv_1's GDS took 30.2 s of wall time |
 
 ## On 2 cores (extrapolated)
 
