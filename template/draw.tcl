@@ -70,6 +70,13 @@ proc apc::draw::pin {name index layer x1 y1 x2 y2 {use signal} {class bidirectio
     port $name class $class
 }
 
+# A label that names an inner net, as the schematic does, so that our extracted view and signoff
+# extract's agree on its name. It is no port.
+proc apc::draw::net {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
 # The cell's abutment box (GDS prBoundary, LEF SIZE): width w by the row height.
 proc apc::draw::boundary {w} {
     box values 0um 0um ${w}um [get height]um

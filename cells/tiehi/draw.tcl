@@ -32,6 +32,7 @@ namespace eval apc::draw {
     rect m1 1.135 0.92 1.295 3.62
     rect m1 0.965 3.36 1.295 3.62
 
+    net n1 m1 1.135 0.92 1.295 3.62
     pin HI 0 m1 0.33 2.38 0.785 2.66 signal output
     supplies $w 1
     boundary $w

@@ -32,6 +32,7 @@ namespace eval apc::draw {
     rect m1 0.965 3.36 1.295 3.62
     rect m1 1.135 2.38 1.585 2.66
 
+    net n1 m1 0.625 1.84 0.785 4.96
     pin LO 0 m1 1.135 2.38 1.585 2.66 signal output
     supplies $w 1
     boundary $w

@@ -138,6 +138,7 @@ rect 68 67 316 107
 rect 356 67 384 107
 rect 0 -107 384 67
 << labels >>
+rlabel metal1 125 368 157 992 0 n1
 rlabel metal1 227 476 317 532 0 LO
 port 0 nsew signal output
 rlabel metal1 0 1146 384 1206 0 VDD
