@@ -1,0 +1,15 @@
+* buf_4: X = A, inv_1's stage into one four times its width. Written from the function, apart from the layout.
+.SUBCKT buf_4 A X VDD VSS VNW VPW
+*.PININFO A:I X:O VDD:B VSS:B VNW:B VPW:B
+MN0 a_n A VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 a_n A VDD VNW sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+* one card a finger
+MN1 X a_n VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 X a_n VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN3 X a_n VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN4 X a_n VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP1 X a_n VDD VNW sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+MP2 X a_n VDD VNW sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+MP3 X a_n VDD VNW sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+MP4 X a_n VDD VNW sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+.ENDS
