@@ -1,37 +1,59 @@
 # The apc cell library's build.
-#   make -j            every view of every drawn cell, only what changed (build/views/CELL/)
+#   make -j            every view of every drawn cell and both corners' Liberty, only what changed
 #   make test          the tests, then signoff; what .ci/run runs after installing the tools
 #   make check         apc.tcl check (kit DRC, netgen LVS) on every drawn cell
 #   make layouts       redraw cells/CELL/CELL.mag from cells/CELL/draw.tcl
-#   make update-views  copy the built LEF and Verilog into views/ to be committed
-# A cell is drawn when cells/CELL/CELL.mag exists.
+#   make update-views  copy the built LEF, Verilog and Liberty into views/ to be committed
+#   make kitscore      char on the kit's inv_1 and buf_4 beside the kit's typ Liberty
+# A cell is drawn when cells/CELL/CELL.mag exists. Cells with a device are characterised at
+# both corners (build/char/CELL/CORNER/tables.tcl), one ngspice session a target.
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+APC := lappend auto_path lib; package require apc;
 
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.mag))))
 DRAWINGS := $(sort $(patsubst cells/%/draw.tcl,%,$(wildcard cells/*/draw.tcl)))
+CHARRED := $(shell echo '$(APC) puts [lmap c [apc::drawn] {expr {[dict get [apc::cell $$c] kind] in {logic tie} ? $$c : [continue]}}]' | tclsh)
+CORNERS := typ slow
+$(foreach k,$(CORNERS),$(eval LIB_$(k) := build/lib/$(shell echo '$(APC) puts [apc::library_name $(k)]' | tclsh).lib))
+LIBS := $(foreach k,$(CORNERS),$(LIB_$(k)))
 COMMON := cells/cells.tcl $(wildcard template/*) $(wildcard lib/*.tcl) apc.tcl
+CHAR_INPUTS := $(COMMON) signoff/apc.toml signoff/apc.limits.toml
 
-.PHONY: all views check test signoff layouts update-views clean
-all: views
+.PHONY: all views char lib check test signoff layouts update-views kitscore clean
+all: views lib
 
 views: $(foreach c,$(CELLS),build/views/$(c)/$(c).lef)
+char: $(foreach k,$(CORNERS),$(foreach c,$(CHARRED),build/char/$(c)/$(k)/tables.tcl))
+lib: $(LIBS)
 
-# One rule builds all four views of a cell; the LEF stands for them.
+# One rule builds all four views of a cell; the LEF stands for them. The Verilog's specify
+# block reads the typ tables.
 build/views/%.lef: $(COMMON) $(wildcard scripts/magic/*.tcl) scripts/verilog.tcl
 	tclsh apc.tcl views $(notdir $*)
 
 # The cell's own sources, as prerequisites named by the cell.
 $(foreach c,$(CELLS),$(eval build/views/$(c)/$(c).lef: cells/$(c)/$(c).mag cells/$(c)/$(c).cdl))
+$(foreach c,$(CHARRED),$(eval build/views/$(c)/$(c).lef: build/char/$(c)/typ/tables.tcl))
+
+# One ngspice session a cell and corner.
+$(foreach k,$(CORNERS),$(foreach c,$(CHARRED),$(eval build/char/$(c)/$(k)/tables.tcl: \
+    cells/$(c)/$(c).mag cells/$(c)/$(c).cdl $(wildcard cells/$(c)/states.tcl) $(CHAR_INPUTS) ; \
+    tclsh apc.tcl char $(c) -corners $(k))))
+
+# A corner's library holds every drawn cell: its area from the LEF, its tables from char.
+$(foreach k,$(CORNERS),$(eval $(LIB_$(k)): $(foreach c,$(CELLS),build/views/$(c)/$(c).lef) \
+    $(foreach c,$(CHARRED),build/char/$(c)/$(k)/tables.tcl) scripts/liberty.tcl ; \
+    tclsh scripts/liberty.tcl $(k) build/lib))
 
 check: $(CELLS:%=check-%)
 check-%:
 	tclsh apc.tcl check $*
 
-test: views
+test: views lib
 	tclsh tests/all.tcl
 	signoff run signoff/apc.toml | tee build/signoff.out
 	@echo "--- signoff/pending ---"; cat signoff/pending
@@ -44,8 +66,12 @@ signoff:
 layouts:
 	for c in $(DRAWINGS); do APC_CELL=$$c $(MAGIC) scripts/magic/draw.tcl < /dev/null | grep -q "^APC DRAWN $$c$$" || exit 1; done
 
-update-views: views
+update-views: views lib
 	for c in $(CELLS); do cp build/views/$$c/$$c.lef views/lef/; cp build/views/$$c/$$c.v views/verilog/; done
+	mkdir -p views/lib && cp $(LIBS) views/lib/
+
+kitscore: views
+	tclsh scripts/kitscore.tcl | tee build/kitscore.txt
 
 clean:
 	rm -rf build

@@ -7,11 +7,17 @@ namespace eval apc {
         views {views CELL
     Writes build/views/CELL/: CELL.gds (Magic), CELL.lef (Magic, SITE apc_site),
     CELL.spice (Magic extraction with parasitic capacitance, the cell table's port order)
-    and CELL.v (the functional model from cells/cells.tcl).} \
+    and CELL.v (the functional model from cells/cells.tcl, with a specify block from
+    build/char/CELL/typ/tables.tcl where the cell has arcs: run char first).} \
         check {check CELL
     The kit's KLayout DRC (run_drc.py --no_density) on the cell alone, then netgen LVS with
     the kit's setup against cells/CELL/CELL.cdl. Writes build/check/CELL/. Exit 0 clean,
     1 on a violation or a mismatch, 2 on a bad call.} \
+        char {char CELL ?-corners {typ slow}? ?-search?
+    NLDM tables (the kit's 7 x 7 index), pin capacitance, internal energy and leakage, one
+    ngspice session per corner on the netlist that signoff extract writes. Writes
+    build/char/CELL/CORNER/tables.tcl. -search ranks the side states of each arc and writes
+    cells/CELL/states.tcl, which is committed.} \
     ]
 }
 

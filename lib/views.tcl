@@ -3,10 +3,18 @@
 proc apc::cmd_views {args} {
     set cell [one_cell views $args]
     sources $cell
+    # The Verilog's specify block comes from the typ tables of a cell with arcs.
+    set tables ""
+    if {[llength [arcs [cell $cell]]]} {
+        set tables [path build char $cell typ tables.tcl]
+        if {![file exists $tables]} {
+            refuse "no typ tables of $cell (build/char/$cell/typ/tables.tcl); run tclsh apc.tcl char $cell -corners typ first"
+        }
+    }
     set target [path build views $cell]
     set tmp [scratch $target]
     try {
-        views_into $cell $tmp
+        views_into $cell $tmp $tables
     } on error {message options} {
         # The run folder stays outside build/ with the logs that the message names.
         return -options $options $message
@@ -16,7 +24,7 @@ proc apc::cmd_views {args} {
     return 0
 }
 
-proc apc::views_into {cell folder} {
+proc apc::views_into {cell folder tables} {
     magic gds.tcl $cell $folder [file join $folder gds.log]
     magic lef.tcl $cell $folder [file join $folder lef.log]
     # A LEF whose signal pins the router can't reach is no view (design-review O5).
@@ -26,7 +34,7 @@ proc apc::views_into {cell folder} {
     }
     magic ext.tcl $cell $folder [file join $folder ext.log] {APC_EXT pex}
     set log [file join $folder verilog.log]
-    if {[catch {exec tclsh [path scripts verilog.tcl] $cell $folder > $log 2>@1}]} {
+    if {[catch {exec tclsh [path scripts verilog.tcl] $cell $folder {*}[expr {$tables eq "" ? {} : [list $tables]}] > $log 2>@1}]} {
         failed "scripts/verilog.tcl" $log
     }
 }

@@ -58,6 +58,7 @@ test cli-9 {a CDL with no subcircuit of the cell: exit 2} -setup {
 
 test cli-10 {a tool that fails: exit 1, its log named, build/ as it was} -setup {
     set bad [copy_project]
+    with_tables $bad inv_1
     file mkdir [file join $bad build views inv_1]
     set f [open [file join $bad build views inv_1 old] w]; puts $f kept; close $f
     set saved $::env(PDK_ROOT)
@@ -66,14 +67,41 @@ test cli-10 {a tool that fails: exit 1, its log named, build/ as it was} -setup 
     lassign [apc_in $bad views inv_1] code out err
     regexp {see (\S+)} $err - log
     list $code [string match "apc: Magic (gds.tcl) failed; see *" $err] [file exists $log] \
-        [glob -tails -directory [file join $bad build] */*/*]
+        [lsort [glob -tails -directory [file join $bad build] */*/*]]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
-} -result {1 1 1 views/inv_1/old}
+} -result {1 1 1 {char/inv_1/typ views/inv_1/old}}
 
-test cli-11 {views writes the four views of a cell} -body {
+test cli-11 {views writes the four views of a cell} -setup {
+    with_tables $dir inv_1
+} -body {
     lassign [apc_in $dir views inv_1] code out
     list $code [lsort [glob -tails -directory [file join $dir build views inv_1] inv_1.*]]
 } -result {0 {inv_1.gds inv_1.lef inv_1.spice inv_1.v}}
+
+test cli-12 {views of a cell with arcs and no typ tables: exit 2, nothing written} -body {
+    set bare [copy_project]
+    list {*}[apc_in $bare views inv_1] [file exists [file join $bare build]]
+} -result {2 {} {apc: no typ tables of inv_1 (build/char/inv_1/typ/tables.tcl); run tclsh apc.tcl char inv_1 -corners typ first} 0}
+
+test cli-13 {char takes only typ and slow: any other corner, exit 2, one line naming it, nothing written} -body {
+    set bare [copy_project]
+    list {*}[apc_in $bare char inv_1 -corners {typ fast}] {*}[apc_in $bare char inv_1 -corners ff] \
+        [file exists [file join $bare build]]
+} -result {2 {} {apc: unknown corner 'fast'; char takes typ and slow} 2 {} {apc: unknown corner 'ff'; char takes typ and slow} 0}
+
+test cli-14 {char: an unknown cell, a cell with no .mag, an unknown option, no cell} -body {
+    set bare [copy_project]
+    list [apc_in $bare char cmp99_1] [apc_in $bare char cmp42_1] [lindex [apc_in $bare char inv_1 -fast] 2] \
+        [lindex [apc_in $bare char] 2] [lindex [apc_in $bare char inv_1 -corners] 2] [file exists [file join $bare build]]
+} -result [list {2 {} {apc: unknown cell cmp99_1 (not in cells/cells.tcl)}} \
+    {2 {} {apc: missing cmp42_1.mag for cmp42_1 (looked for cells/cmp42_1/cmp42_1.mag)}} \
+    {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}?} {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}?} \
+    {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}?} 0]
+
+test cli-15 {char -search on a cell whose arcs have one state each: exit 2, nothing written} -body {
+    set bare [copy_project]
+    list {*}[apc_in $bare char inv_1 -search] [file exists [file join $bare build]] [file exists [file join $bare cells inv_1 states.tcl]]
+} -result {2 {} {apc: inv_1 has no arc with more than one side state, so there is nothing to search} 0 0}
 
 finish

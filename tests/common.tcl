@@ -13,10 +13,18 @@ package require apc
 # A copy of the sources (no build/) in a fresh folder; returns its path.
 proc copy_project {} {
     set dir [makeDirectory apc-[clock microseconds]]
-    foreach part {apc.tcl lib scripts template cells views Makefile} {
+    foreach part {apc.tcl lib scripts template cells views signoff Makefile} {
         file copy [file join $::root $part] $dir
     }
     return $dir
+}
+
+# Give a copy the typ tables of a cell that this build characterised, which views reads for the
+# Verilog's specify block.
+proc with_tables {dir cell} {
+    set folder [file join $dir build char $cell typ]
+    file mkdir $folder
+    file copy [file join $::root build char $cell typ tables.tcl] $folder
 }
 
 # Run apc.tcl in dir: {exit-code stdout stderr}.

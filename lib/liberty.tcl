@@ -1,0 +1,318 @@
+# Liberty: the text of one cell group from char's tables, the library around the cells, and a
+# reader of timing tables (ours and the kit's) for the Verilog specify block and the tests.
+
+namespace eval apc {
+    variable supply_pins {
+        VDD {pg_type primary_power voltage_name VDD related_bias_pin VNW}
+        VSS {pg_type primary_ground voltage_name VSS related_bias_pin VPW}
+        VNW {pg_type nwell physical_connection device_layer voltage_name VNW}
+        VPW {pg_type pwell physical_connection device_layer voltage_name VPW}
+    }
+}
+
+# Every figure is written the same way, in the Liberty and in the Verilog specify block.
+proc apc::number {value} {
+    if {![string is double -strict $value]} {
+        return -code error "apc: '$value' is no number"
+    }
+    return [format %.6g $value]
+}
+
+# --- functions: the cell table's Verilog expressions in Liberty's syntax ---
+
+# A Verilog expression over single bits (~ & ^ | ?: and parentheses, 1'b0, 1'b1) as a Liberty
+# function. Liberty has no ?:, so s ? a : b becomes (s&a)|(!s&b).
+proc apc::liberty_function {expression} {
+    set tokens [regexp -all -inline {1'b[01]|[A-Za-z_]\w*|[~&^|?:()]|\S} $expression]
+    set position 0
+    set text [parse_ternary tokens position]
+    if {$position != [llength $tokens]} {
+        return -code error "apc: cannot read the function '$expression'"
+    }
+    return $text
+}
+
+proc apc::parse_ternary {tokensVar positionVar} {
+    upvar 1 $tokensVar tokens $positionVar position
+    set condition [parse_binary tokens position {|}]
+    if {[lindex $tokens $position] ne "?"} {
+        return $condition
+    }
+    incr position
+    set yes [parse_ternary tokens position]
+    if {[lindex $tokens $position] ne ":"} {
+        return -code error "apc: a ? with no : in a function"
+    }
+    incr position
+    set no [parse_ternary tokens position]
+    return "(($condition)&($yes))|(!($condition)&($no))"
+}
+
+# Binary operators by precedence, loosest first: | then ^ then &.
+proc apc::parse_binary {tokensVar positionVar operator} {
+    upvar 1 $tokensVar tokens $positionVar position
+    set next [dict get {| ^ ^ & & {}} $operator]
+    set left [expr {$next eq "" ? [parse_unary tokens position] : [parse_binary tokens position $next]}]
+    while {[lindex $tokens $position] eq $operator} {
+        incr position
+        set right [expr {$next eq "" ? [parse_unary tokens position] : [parse_binary tokens position $next]}]
+        set left "$left$operator$right"
+    }
+    return $left
+}
+
+proc apc::parse_unary {tokensVar positionVar} {
+    upvar 1 $tokensVar tokens $positionVar position
+    set token [lindex $tokens $position]
+    incr position
+    switch -regexp -- $token {
+        {^~$} { return "!([parse_unary tokens position])" }
+        {^\($} {
+            set inner [parse_ternary tokens position]
+            if {[lindex $tokens $position] ne ")"} {
+                return -code error "apc: a ( with no ) in a function"
+            }
+            incr position
+            return "($inner)"
+        }
+        {^1'b([01])$} { return [string index $token end] }
+        {^[A-Za-z_]\w*$} { return $token }
+        default { return -code error "apc: cannot read '$token' in a function" }
+    }
+}
+
+# --- writing ---
+
+# A 7 x 7 table group: name, template, both indexes and the values, row by row (slew by slew).
+proc apc::table_text {name template slews loads values indent {max_load ""}} {
+    check_index $name $slews $loads $max_load
+    if {[llength $values] != [llength $slews] * [llength $loads]} {
+        return -code error "apc: $name has [llength $values] values for a [llength $slews] x [llength $loads] index"
+    }
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name ($template) \{" \
+        "$pad  index_1 (\"[join [lmap v $slews {number $v}] {, }]\");" \
+        "$pad  index_2 (\"[join [lmap v $loads {number $v}] {, }]\");" \
+        "$pad  values ( \\"]
+    set rows {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set row [lrange $values [expr {$i * [llength $loads]}] [expr {($i + 1) * [llength $loads] - 1}]]
+        lappend rows "$pad    \"[join [lmap v $row {number $v}] {, }]\""
+    }
+    lappend lines "[join $rows ", \\\n"] \\" "$pad  );" "$pad\}"
+    return [join $lines \n]
+}
+
+# An index must lie within the kit's (slews 0.0186..2.5074 ns; loads from 0.001 pF up to the
+# cell's max_capacitance, 0.3 pF times its drive), rise strictly, and hold 7 points.
+proc apc::check_index {name slews loads max_load} {
+    set low [lindex $::apc::slews 0]
+    set high [lindex $::apc::slews end]
+    foreach index [list $slews $loads] what {slew load} {
+        if {[llength $index] != 7} {
+            return -code error "apc: $name: the $what index has [llength $index] points, not 7"
+        }
+        foreach a [lrange $index 0 end-1] b [lrange $index 1 end] {
+            if {!($b > $a)} {
+                return -code error "apc: $name: the $what index does not rise at $a, $b"
+            }
+        }
+    }
+    if {[lindex $slews 0] < $low || [lindex $slews end] > $high} {
+        return -code error "apc: $name: slews [lindex $slews 0]..[lindex $slews end] ns lie outside the kit's $low..$high"
+    }
+    if {[lindex $loads 0] < [lindex $::apc::loads 0]} {
+        return -code error "apc: $name: the first load [lindex $loads 0] pF lies under the kit's [lindex $::apc::loads 0]"
+    }
+    if {$max_load ne "" && [lindex $loads end] > $max_load} {
+        return -code error "apc: $name: the last load [lindex $loads end] pF lies past the cell's $max_load"
+    }
+}
+
+# The cell group of one cell: area in um2, tables from char (none for a cell with no arc).
+proc apc::liberty_cell {cell entry area tables} {
+    variable supply_pins
+    set lines [list "  cell ($cell) \{" "    area : [number $area];"]
+    if {[dict get $entry kind] eq "tap"} {
+        lappend lines "    dont_touch : true;" "    dont_use : true;"
+    }
+    if {$tables ne ""} {
+        set leakage [dict get $tables leakage]
+        set mean [expr {[tcl::mathop::+ {*}[lmap pair $leakage {lindex $pair 1}]] / [llength $leakage]}]
+        lappend lines "    cell_leakage_power : [number $mean];"
+        if {[llength $leakage] > 1} {
+            foreach pair $leakage {
+                lassign $pair vector value
+                set when [join [lmap {pin level} $vector {expr {$level ? $pin : "!$pin"}}] &]
+                lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : [number $value];" "    \}"
+            }
+        }
+    }
+    dict for {pin attributes} $supply_pins {
+        lappend lines "    pg_pin ($pin) \{"
+        dict for {key value} $attributes {
+            lappend lines "      $key : $value;"
+        }
+        lappend lines "    \}"
+    }
+    set related [list "      related_power_pin : VDD;" "      related_ground_pin : VSS;"]
+    set loads [expr {$tables eq "" ? {} : [dict get $tables loads]}]
+    set max_load [expr {[lindex $::apc::loads end] * [dict get $entry drive]}]
+    foreach pin [dict get $entry inputs] {
+        if {$tables eq "" || ![dict exists $tables pins $pin]} {
+            return -code error "apc: $cell: no capacitance of input $pin in its tables"
+        }
+        set rise [dict get $tables pins $pin rise]
+        set fall [dict get $tables pins $pin fall]
+        lappend lines "    pin ($pin) \{" "      direction : input;" {*}$related \
+            "      capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
+            "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];" \
+            "      max_transition : [number [lindex $::apc::slews end]];" "    \}"
+    }
+    foreach pin [dict get $entry outputs] {
+        lappend lines "    pin ($pin) \{" "      direction : output;" {*}$related \
+            "      function : \"[liberty_function [dict get $entry function $pin]]\";"
+        set arcs {}
+        if {$tables ne ""} {
+            set arcs [lmap arc [dict get $tables arcs] {expr {[dict get $arc output] eq $pin ? $arc : [continue]}}]
+        }
+        if {[llength $arcs]} {
+            lappend lines "      max_capacitance : [number $max_load];"
+        }
+        foreach arc $arcs {
+            set from [dict get $arc input]
+            lappend lines "      timing () \{" "        related_pin : \"$from\";" \
+                "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+            foreach {group edge figure} {cell_rise rise delay rise_transition rise slew cell_fall fall delay fall_transition fall slew} {
+                lappend lines [table_text $group delay_7x7 [dict get $tables slews] $loads [dict get $arc $edge $figure] 8 $max_load]
+            }
+            lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$from\";"
+            foreach {group edge} {rise_power rise fall_power fall} {
+                lappend lines [table_text $group energy_7x7 [dict get $tables slews] $loads [dict get $arc $edge energy] 8 $max_load]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "  \}"
+    return [join $lines \n]
+}
+
+# The library of one corner around its cell groups.
+proc apc::liberty_library {corner_name cells_text} {
+    variable slews
+    variable loads
+    set corner [corner $corner_name]
+    set vdd [number [dict get $corner vdd]]
+    set temp [number [dict get $corner temp]]
+    set name [library_name $corner_name]
+    set lines [list \
+        "/* $name: library apc at $corner_name (mos_[dict get $corner process], $vdd V, $temp C)." \
+        "   Generated by scripts/liberty.tcl from the tables of tclsh apc.tcl char CELL -corners $corner_name" \
+        "   (one ngspice session per cell, build/char/CELL/$corner_name/session.sp); do not edit. */" \
+        "library (apc) \{" \
+        "  delay_model : table_lookup;" \
+        "  time_unit : \"1ns\";" "  voltage_unit : \"1V\";" "  current_unit : \"1uA\";" \
+        "  leakage_power_unit : \"1pW\";" "  pulling_resistance_unit : \"1kohm\";" \
+        "  capacitive_load_unit (1,pf);" \
+        "  input_threshold_pct_rise : 50;" "  input_threshold_pct_fall : 50;" \
+        "  output_threshold_pct_rise : 50;" "  output_threshold_pct_fall : 50;" \
+        "  slew_lower_threshold_pct_rise : 20;" "  slew_lower_threshold_pct_fall : 20;" \
+        "  slew_upper_threshold_pct_rise : 80;" "  slew_upper_threshold_pct_fall : 80;" \
+        "  slew_derate_from_library : 1;" \
+        "  default_max_transition : [number [lindex $slews end]];" \
+        "  nom_process : 1;" "  nom_voltage : $vdd;" "  nom_temperature : $temp;" \
+        "  voltage_map (VDD, $vdd);" "  voltage_map (VSS, 0);" \
+        "  voltage_map (VNW, $vdd);" "  voltage_map (VPW, 0);" \
+        "  operating_conditions ($name) \{" "    process : 1;" "    temperature : $temp;" "    voltage : $vdd;" "  \}" \
+        "  default_operating_conditions : $name;"]
+    foreach {template kind first} {delay_7x7 lu_table_template input_net_transition energy_7x7 power_lut_template input_transition_time} {
+        lappend lines "  $kind ($template) \{" "    variable_1 : $first;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 (\"[join [lmap v $slews {number $v}] {, }]\");" \
+            "    index_2 (\"[join [lmap v $loads {number $v}] {, }]\");" "  \}"
+    }
+    lappend lines $cells_text "\}"
+    return [join $lines \n]\n
+}
+
+# --- reading ---
+
+# The timing tables of one cell in a Liberty file: {output {related {group {index_1 index_2 values}}}}
+# for cell_rise, cell_fall, rise_transition and fall_transition of the first timing group that
+# has no when. A missing file, cell or table is an error.
+proc apc::read_timing {file cell} {
+    if {![file exists $file]} {
+        return -code error -errorcode {APC TOOL} "apc: no Liberty $file"
+    }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set start [string first "cell ($cell)" $text]
+    if {$start < 0} {
+        set start [string first "cell (\"$cell\")" $text]
+    }
+    if {$start < 0} {
+        return -code error -errorcode {APC TOOL} "apc: $file has no cell $cell"
+    }
+    set body [group_body $text $start]
+    set result [dict create]
+    foreach {pin_start pin_name} [group_starts $body {pin \("?(\w+)"?\)}] {
+        set pin_body [group_body $body $pin_start]
+        foreach {timing_start -} [group_starts $pin_body {(timing) \(\)}] {
+            set timing [group_body $pin_body $timing_start]
+            if {[regexp {\mwhen\s*:} $timing] || ![regexp {related_pin\s*:\s*"?(\w+)"?} $timing - related]} continue
+            if {[dict exists $result $pin_name $related]} continue
+            foreach group {cell_rise cell_fall rise_transition fall_transition} {
+                set at [string first "$group (" $timing]
+                if {$at < 0} {
+                    return -code error -errorcode {APC TOOL} "apc: $file: $cell/$pin_name from $related has no $group"
+                }
+                set table [group_body $timing $at]
+                set parts {}
+                foreach key {index_1 index_2 values} {
+                    if {![regexp "$key\\s*\\((\[^)\]*)\\)" $table - numbers]} {
+                        return -code error -errorcode {APC TOOL} "apc: $file: $cell/$pin_name $group has no $key"
+                    }
+                    set list [regexp -all -inline {[-+]?[\d.]+(?:[eE][-+]?\d+)?} [string map {\\ " "} $numbers]]
+                    lappend parts $list
+                }
+                dict set result $pin_name $related $group $parts
+            }
+        }
+    }
+    return $result
+}
+
+# Where each group matching pattern (which holds one capture, the name) starts in text:
+# {start name ...}, for the groups at the top level of text.
+proc apc::group_starts {text pattern} {
+    set found {}
+    foreach {range name} [regexp -all -indices -inline "$pattern\\s*\\\{" $text] {
+        set at [lindex $range 0]
+        set before [string range $text 0 $at]
+        if {[regexp -all {\{} $before] == [regexp -all {\}} $before]} {
+            lappend found $at [string range $text {*}$name]
+        }
+    }
+    return $found
+}
+
+# The text inside the braces of the group that starts at index start.
+proc apc::group_body {text start} {
+    set open [string first "\{" $text $start]
+    set depth 0
+    set length [string length $text]
+    for {set k $open} {$k < $length} {incr k} {
+        set c [string index $text $k]
+        if {$c eq "\{"} {
+            incr depth
+        } elseif {$c eq "\}"} {
+            incr depth -1
+            if {!$depth} {
+                return [string range $text [expr {$open + 1}] [expr {$k - 1}]]
+            }
+        }
+    }
+    return -code error -errorcode {APC TOOL} "apc: a Liberty group does not close"
+}

@@ -1,0 +1,51 @@
+# char on the kit's sg13g2_inv_1 and sg13g2_buf_4 at typ, beside the kit's typ Liberty: the
+# median and worst relative error of every delay and slew table, a score and not a gate.
+# Usage: tclsh scripts/kitscore.tcl   (from the project's root; writes under build/kitscore/)
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require apc
+
+# The kit cells in the cell table's terms.
+set cells {
+    sg13g2_inv_1 {kind logic inputs A outputs Y function {Y ~A} drive 1}
+    sg13g2_buf_4 {kind logic inputs A outputs X function {X A} drive 4}
+}
+set kit_lib [apc::kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set corner [apc::corner typ]
+
+if {[catch {
+    set folder [file join $root build kitscore]
+    file delete -force $folder
+    foreach {cell entry} $cells {
+        set run [file join $folder $cell]
+        file mkdir $run
+        set netlist [apc::extract $cell $run]
+        set runs [apc::table_runs $entry {}]
+        apc::ngspice $run [apc::deck $cell $entry $netlist $corner $runs] [file join $run session.log]
+        set ours [apc::tables $cell $entry $corner $runs [apc::parse_session [file join $run session.log] $runs]]
+        set theirs [apc::read_timing $kit_lib $cell]
+        foreach arc [dict get $ours arcs] {
+            set output [dict get $arc output]
+            set input [dict get $arc input]
+            foreach {group edge figure} {cell_rise rise delay cell_fall fall delay rise_transition rise slew fall_transition fall slew} {
+                lassign [dict get $theirs $output $input $group] index_1 index_2 values
+                if {$index_1 ne [dict get $ours slews] || [lmap v $index_2 {format %.6g $v}] ne [lmap v [dict get $ours loads] {format %.6g $v}]} {
+                    error "apc: $cell $group: the kit's index differs from ours"
+                }
+                lassign [apc::score [dict get $arc $edge $figure] $values] median worst at
+                set slew [lindex $index_1 [expr {$at / 7}]]
+                set load [lindex $index_2 [expr {$at % 7}]]
+                puts [format "%-13s %-16s median %5.1f %%  worst %+6.1f %% at %s ns, %s pF" $cell $group $median $worst $slew $load]
+                dict lappend all $figure {*}[lmap a [dict get $arc $edge $figure] b $values {list $a $b}]
+            }
+        }
+    }
+    foreach figure {delay slew} {
+        set pairs [dict get $all $figure]
+        lassign [apc::score [lmap p $pairs {lindex $p 0}] [lmap p $pairs {lindex $p 1}]] median worst
+        puts [format "%-13s %-16s median %5.1f %%  worst %+6.1f %%  (%d points)" all $figure $median $worst [llength $pairs]]
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,43 @@
+# The Liberty view of one corner: every drawn cell, its area from its LEF and its tables from char.
+# Usage: tclsh scripts/liberty.tcl CORNER FOLDER   writes FOLDER/apc_CORNER_..V_..C.lib
+# Reads build/views/CELL/CELL.lef and build/char/CELL/CORNER/tables.tcl (cells with no device
+# but the tap have no Liberty group).
+lassign $argv corner folder
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require apc
+
+if {[catch {
+    apc::corner $corner
+    set groups {}
+    foreach cell [apc::drawn] {
+        set entry [apc::cell $cell]
+        set kind [dict get $entry kind]
+        if {$kind eq "fill"} continue
+
+        set lef [file join $root build views $cell $cell.lef]
+        if {![file exists $lef]} {
+            error "apc: no LEF of $cell ($lef); run tclsh apc.tcl views $cell"
+        }
+        set f [open $lef]
+        set text [read $f]
+        close $f
+        if {![regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;} $text - width height]} {
+            error "apc: $lef has no SIZE"
+        }
+
+        set tables ""
+        if {$kind ne "tap"} {
+            set tables [apc::read_tables [file join $root build char $cell $corner tables.tcl]]
+        }
+        lappend groups [apc::liberty_cell $cell $entry [expr {$width * $height}] $tables]
+    }
+    set name [apc::library_name $corner]
+    file mkdir $folder
+    set f [open [file join $folder $name.lib] w]
+    puts -nonewline $f [apc::liberty_library $corner [join $groups \n]]
+    close $f
+} message]} {
+    puts stderr $message
+    exit 1
+}

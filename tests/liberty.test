@@ -1,0 +1,152 @@
+# The Liberty writer and reader: functions in Liberty's syntax, the index and table checks, units,
+# pin order, no arc where the function has none, the committed libraries against the cell table
+# and the LEFs, and the Verilog specify block against the typ library.
+source [file join [file dirname [info script]] common.tcl]
+
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} { return $message }
+    return "no error"
+}
+
+# A Liberty function evaluated in Tcl for a vector {pin level ...}.
+proc liberty_level {function vector} {
+    set expression $function
+    foreach {pin level} $vector {
+        regsub -all "\\m$pin\\M" $expression $level expression
+    }
+    return [expr "($expression) ? 1 : 0"]
+}
+
+set inv [apc::cell inv_1]
+set slews $apc::slews
+set loads $apc::loads
+set table [lrepeat 49 0.1]
+set fake [dict create slews $slews loads $loads \
+    arcs [list [dict create input A output Y sense negative_unate \
+        rise {delay {} slew {} energy {}} fall {delay {} slew {} energy {}}]] \
+    pins {A {rise 0.004 fall 0.003}} leakage {{{A 0} 40.0} {{A 1} 80.0}}]
+foreach edge {rise fall} {
+    foreach figure {delay slew energy} {
+        dict set fake arcs [list [dict replace [lindex [dict get $fake arcs] 0] $edge [dict replace [dict get [lindex [dict get $fake arcs] 0] $edge] $figure $table]]]
+    }
+}
+
+test liberty-1 {every function of the cell table, in Liberty's syntax, is the same function} -body {
+    set wrong {}
+    foreach cell [dict keys [apc::table]] {
+        set entry [apc::cell $cell]
+        dict for {output expression} [dict get $entry function] {
+            set function [apc::liberty_function $expression]
+            foreach vector [apc::vectors [dict get $entry inputs]] {
+                if {[liberty_level $function $vector] != [apc::evaluate $entry $output $vector]} {
+                    lappend wrong "$cell $output {$vector}"
+                    break
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test liberty-2 {functions: the forms, and garbled ones refused} -body {
+    list [apc::liberty_function {~A}] [apc::liberty_function {A ^ B ^ CI}] [apc::liberty_function {1'b1}] \
+        [apc::liberty_function {S ? A : B}] [refusal {apc::liberty_function {A &}}] \
+        [refusal {apc::liberty_function {(A | B}}] [refusal {apc::liberty_function {A + B}}]
+} -result {!(A) A^B^CI 1 ((S)&(A))|(!(S)&(B)) {apc: cannot read '' in a function} {apc: a ( with no ) in a function} {apc: cannot read the function 'A + B'}}
+
+test liberty-3 {a table index just past each end of the kit's, or of the drive's loads, is refused} -body {
+    list [refusal {apc::table_text t d [lreplace $slews 0 0 0.0185] $loads $table 0}] \
+        [refusal {apc::table_text t d [lreplace $slews end end 2.5075] $loads $table 0}] \
+        [refusal {apc::table_text t d $slews [lreplace $loads 0 0 0.00099] $table 0}] \
+        [refusal {apc::table_text t d $slews [lreplace $loads end end 0.3001] $table 0 0.3}] \
+        [refusal {apc::table_text t d [lrange $slews 0 5] $loads [lrange $table 0 41] 0}] \
+        [refusal {apc::table_text t d [lreplace $slews 2 2 0.09] $loads $table 0}] \
+        [refusal {apc::table_text t d $slews $loads [lrange $table 0 47] 0}] \
+        [string match "t (d) \{*" [apc::table_text t d $slews $loads $table 0 0.3]]
+} -result [list \
+    {apc: t: slews 0.0185..2.5074 ns lie outside the kit's 0.0186..2.5074} \
+    {apc: t: slews 0.0186..2.5075 ns lie outside the kit's 0.0186..2.5074} \
+    {apc: t: the first load 0.00099 pF lies under the kit's 0.001} \
+    {apc: t: the last load 0.3001 pF lies past the cell's 0.3} \
+    {apc: t: the slew index has 6 points, not 7} \
+    {apc: t: the slew index does not rise at 0.0966, 0.09} \
+    {apc: t has 48 values for a 7 x 7 index} 1]
+
+test liberty-4 {a cell group: pins in the table's order after the supplies, one arc, leakage by state} -body {
+    set text [apc::liberty_cell inv_1 $inv 11.2896 $fake]
+    list [lmap {- name} [regexp -all -inline {(?:pg_pin|pin) \((\w+)\)} $text] {set name}] [regexp -all {timing \(\)} $text] \
+        [lmap {- name} [regexp -all -inline {related_pin : "(\w+)"} $text] {set name}] \
+        [lmap {- name} [regexp -all -inline {when : "([^"]+)"} $text] {set name}] \
+        [regexp -inline {area : [\d.]+;} $text] [regexp -inline {cell_leakage_power : [\d.]+;} $text] \
+        [regexp -inline {capacitance : [\d.]+;} $text] [regexp -inline {timing_sense : \w+;} $text] \
+        [regexp -inline {max_capacitance : [\d.]+;} $text]
+} -result {{VDD VSS VNW VPW A Y} 1 {A A} {!A A} {{area : 11.2896;}} {{cell_leakage_power : 60;}} {{capacitance : 0.0035;}} {{timing_sense : negative_unate;}} {{max_capacitance : 0.3;}}}
+
+test liberty-5 {a tie cell has no timing or power group and no leakage state but its own} -body {
+    set text [apc::liberty_cell tiehi [apc::cell tiehi] 11.2896 [dict create slews $slews loads $loads arcs {} pins {} leakage {{{} 42.0}}]]
+    list [regexp -all {timing|internal_power|leakage_power \(\)|max_capacitance} $text] [regexp -inline {function : "[^"]*";} $text] \
+        [regexp -inline {cell_leakage_power : [\d.]+;} $text]
+} -result {0 {{function : "1";}} {{cell_leakage_power : 42;}}}
+
+test liberty-6 {the library's units and thresholds are the kit's} -body {
+    set text [apc::liberty_library typ ""]
+    set kit [viewFile [apc::kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set differ {}
+    foreach key {time_unit voltage_unit current_unit leakage_power_unit capacitive_load_unit
+                 input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+                 slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
+                 slew_upper_threshold_pct_fall slew_derate_from_library nom_voltage nom_temperature} {
+        regexp "\\m$key\\s*(\[:(\]\[^;\]*);" $text - ours
+        regexp "\\m$key\\s*(\[:(\]\[^;\]*);" $kit - theirs
+        if {[string map {{"} {} { } {}} $ours] ne [string map {{"} {} { } {}} $theirs]} { lappend differ "$key: $ours against $theirs" }
+    }
+    list $differ [regexp {library \(apc\)} $text] [regexp -all {voltage_map \((\w+), ([\d.]+)\)} $text]
+} -result {{} 1 4}
+
+test liberty-7 {the committed libraries: every drawn cell but fill, the LEF's area, arcs exactly the function's} -body {
+    set wrong {}
+    foreach corner {typ slow} {
+        set file [file join $root views lib [apc::library_name $corner].lib]
+        set text [viewFile $file]
+        foreach cell [apc::drawn] {
+            set entry [apc::cell $cell]
+            if {[dict get $entry kind] eq "fill"} continue
+            set at [string first "cell ($cell)" $text]
+            if {$at < 0} { lappend wrong "$corner $cell: missing"; continue }
+            set body [apc::group_body $text $at]
+            regexp {SIZE ([\d.]+) BY ([\d.]+)} [viewFile [file join $root views lef $cell.lef]] - w h
+            if {![regexp {area : ([\d.]+);} $body - area] || abs($area - $w * $h) > 1e-4} { lappend wrong "$corner $cell: area" }
+            set arcs [lsort [lmap arc [apc::arcs $entry] {list [dict get $arc input] [dict get $arc output]}]]
+            set found {}
+            dict for {output froms} [apc::read_timing $file $cell] {
+                dict for {input -} $froms { lappend found [list $input $output] }
+            }
+            if {[lsort $found] ne $arcs} { lappend wrong "$corner $cell: arcs {$found}, not {$arcs}" }
+        }
+    }
+    set wrong
+} -result {}
+
+test liberty-8 {read_timing: a missing file or cell is an error} -body {
+    list [refusal {apc::read_timing [file join $root views lib no_such.lib] inv_1}] \
+        [regsub {^apc: \S+ } [refusal {apc::read_timing [file join $root views lib [apc::library_name typ].lib] cmp99_1}] {}]
+} -result [list "apc: no Liberty [file join $root views lib no_such.lib]" {has no cell cmp99_1}]
+
+test liberty-9 {each specify delay is the typ library's middle point of cell_rise and cell_fall} -body {
+    set wrong {}
+    set file [file join $root views lib [apc::library_name typ].lib]
+    foreach cell [apc::drawn] {
+        set verilog [viewFile [file join $root views verilog $cell.v]]
+        foreach {- input output rise fall} [regexp -all -inline {\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);} $verilog] {
+            set timing [dict get [apc::read_timing $file $cell] $output $input]
+            set point [expr {$apc::middle * 7 + $apc::middle}]
+            if {$rise != [lindex [dict get $timing cell_rise] 2 $point] || $fall != [lindex [dict get $timing cell_fall] 2 $point]} {
+                lappend wrong "$cell $input -> $output"
+            }
+        }
+        if {[llength [apc::arcs [apc::cell $cell]]] != [regexp -all {=>} $verilog]} { lappend wrong "$cell: paths" }
+    }
+    set wrong
+} -result {}
+
+finish

@@ -1,0 +1,58 @@
+# A second simulation of each kind of figure that char reports (delay, slew, pin capacitance,
+# internal energy, leakage): a hand-written ngspice deck of inv_1 at the middle grid point of each
+# corner (tests/cases/inv_1_hand_CORNER.sp), held to char's tables within 5%.
+source [file join [file dirname [info script]] common.tcl]
+
+# A line for each figure where ours and theirs differ by more than share of theirs.
+proc apart {figures share} {
+    set wrong {}
+    foreach {name ours theirs} $figures {
+        if {abs($ours - $theirs) > $share * abs($theirs)} {
+            lappend wrong [format "%s: char %.5g, by hand %.5g" $name $ours $theirs]
+        }
+    }
+    return $wrong
+}
+
+test second-1 {the comparison: just inside and just past 5% in both orders, a factor of 2, swapped edges} -body {
+    list [apart {d 1.049 1.0} 0.05] [llength [apart {d 1.051 1.0} 0.05]] \
+        [llength [apart {d 1.0 1.052} 0.05]] [llength [apart {d 1.0 1.054} 0.05]] \
+        [llength [apart {d 2.0 1.0} 0.05]] [llength [apart {rise 0.302693 0.327322 fall 0.327322 0.302693} 0.05]] \
+        [llength [apart {e -0.46 -0.45} 0.05]] [llength [apart {e -0.50 -0.45} 0.05]]
+} -result {{} 1 0 1 1 2 0 1}
+
+foreach corner {typ slow} {
+    test second-2-$corner "inv_1 at $corner: char's delay, slew, capacitance, energy and leakage within 5% of the hand deck" -setup {
+        set run [makeDirectory hand-$corner]
+        exec sh -c {cd "$1" && signoff extract signoff/apc.toml inv_1 -j 1 --out "$2/signoff" --to "$2"} - $root $run
+        file copy [file join $root tests cases inv_1_hand_$corner.sp] $run
+        set f [open [file join $run .spiceinit] w]
+        puts $f "osdi [apc::kit libs.tech ngspice osdi psp103.osdi]"
+        puts $f "setcs sourcepath = ( \$sourcepath [apc::kit libs.tech ngspice models] )"
+        close $f
+    } -body {
+        exec sh -c {cd "$1" && ngspice -b "$2" > hand.log 2>&1} - $run inv_1_hand_$corner.sp
+        set hand [dict create]
+        foreach {- name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} [viewFile [file join $run hand.log]]] {
+            if {![dict exists $hand $name]} { dict set hand $name $value }
+        }
+        set tables [apc::read_tables [file join $root build char inv_1 $corner tables.tcl]]
+        set vdd [dict get $tables vdd]
+        set arc [lindex [dict get $tables arcs] 0]
+        set point [expr {$apc::middle * 7 + $apc::middle}]
+        set load [lindex [dict get $tables loads] $apc::middle]
+        apart [list \
+            rise_delay [lindex [dict get $arc rise delay] $point] [expr {[dict get $hand rise_delay] * 1e9}] \
+            fall_delay [lindex [dict get $arc fall delay] $point] [expr {[dict get $hand fall_delay] * 1e9}] \
+            rise_slew [lindex [dict get $arc rise slew] $point] [expr {[dict get $hand rise_slew] * 1e9}] \
+            fall_slew [lindex [dict get $arc fall slew] $point] [expr {[dict get $hand fall_slew] * 1e9}] \
+            rise_capacitance [dict get $tables pins A rise] [expr {-[dict get $hand charge_up] / $vdd * 1e12}] \
+            fall_capacitance [dict get $tables pins A fall] [expr {[dict get $hand charge_down] / $vdd * 1e12}] \
+            rise_energy [lindex [dict get $arc rise energy] $point] [expr {([dict get $hand energy_down] - $load * 1e-12 * $vdd * $vdd) * 1e12}] \
+            fall_energy [lindex [dict get $arc fall energy] $point] [expr {[dict get $hand energy_up] * 1e12}] \
+            leakage_low [lindex [dict get $tables leakage] 0 1] [expr {[dict get $hand leakage_low] * 1e12}] \
+            leakage_high [lindex [dict get $tables leakage] 1 1] [expr {[dict get $hand leakage_high] * 1e12}]] 0.05
+    } -result {}
+}
+
+finish
