@@ -306,7 +306,9 @@ proc apc::deck {cell entry netlist corner runs} {
             "meas tran qdd integ i(vvdd) from=$from to=\$&tstop" \
             "meas tran qnw integ i(vvnw) from=$from to=\$&tstop" \
             "meas tran qin integ i(v$input) from=$from to=\$&tstop" \
-            "echo \"APC tran $id \$&tstop \$&delay \$&slew \$&qdd \$&qnw \$&qin\"" \
+            "meas tran vstart find v($output) at=$from" \
+            "let vend = v($output)\[length(time) - 1\]" \
+            "echo \"APC tran $id \$&tstop \$&delay \$&slew \$&qdd \$&qnw \$&qin \$&vstart \$&vend\"" \
             "destroy all"
     }
     lappend lines "echo \"APC end [llength $runs]\"" "quit" ".endc" ".end"
@@ -323,7 +325,7 @@ proc apc::parse_session {log runs} {
     set f [open $log]
     set text [read $f]
     close $f
-    set counts {op 1 settle 2 tran 6 end 0}
+    set counts {op 1 settle 2 tran 8 end 0}
     set found [dict create]
     foreach line [split $text \n] {
         if {![string match "APC *" $line]} continue
@@ -345,7 +347,7 @@ proc apc::parse_session {log runs} {
                 }
             }
             tran {
-                dict set found $id [dict create {*}[concat {*}[lmap key {stop delay slew qdd qnw qin} value $values {list $key $value}]]]
+                dict set found $id [dict create {*}[concat {*}[lmap key {stop delay slew qdd qnw qin vstart vend} value $values {list $key $value}]]]
             }
         }
     }
@@ -528,14 +530,19 @@ proc apc::tables {cell entry corner runs results} {
             set state [dict get $run state]
             set point [expr {[dict get $run i] * [llength $loads] + [dict get $run j]}]
 
-            # Energy from the supplies, less leakage and the charge of every load that rises.
+            # Energy from the supplies, less leakage and what charging the loads took from VDD:
+            # the measured output's by the swing it made in the window (the last 1% of a large
+            # load is worth some percent of the energy), the other outputs' small ones by a full swing.
             set window [expr {[dict get $result stop] - 0.5 * $edge_ns * 1e-9}]
             set energy [expr {-$vdd * ([dict get $result qdd] + [dict get $result qnw]) - $mean * $window}]
+            set swing [expr {[dict get $result vend] - [dict get $result vstart]}]
+            if {$swing > 0} {
+                set energy [expr {$energy - [dict get $run load] * 1e-12 * $vdd * $swing}]
+            }
             set before [finals $entry [dict map {pin pair} [dict get $run levels] {lrepeat 2 [lindex $pair 0]}]]
             dict for {pin level} [dict get $run finals] {
-                if {$level && ![dict get $before $pin]} {
-                    set load [expr {$pin eq $output ? [dict get $run load] : [lindex $loads 0]}]
-                    set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                if {$pin ne $output && $level && ![dict get $before $pin]} {
+                    set energy [expr {$energy - [lindex $loads 0] * 1e-12 * $vdd * $vdd}]
                 }
             }
             dict set figures $out_edge $state delay $point [expr {[dict get $result delay] * 1e9}]

@@ -25,8 +25,8 @@ test char-2 {a missing log, a garbled line, a failed measure, a run that did not
     }
 } -result [list \
     "apc: no ngspice log [file join $cases no_such.txt]" \
-    "cannot read 'APC tran 2 3.8E-09 1.72342E-10 2.43951E-1O -7.8E-14 -2.1E-21 4.7E-15'" \
-    "cannot read 'APC tran 2 3.8E-09  2.43951E-10 -7.8E-14 -2.1E-21 4.7E-15'" \
+    "cannot read 'APC tran 2 3.8E-09 1.72342E-10 2.43951E-1O -7.8E-14 -2.1E-21 4.7E-15 0 1.2'" \
+    "cannot read 'APC tran 2 3.8E-09  2.43951E-10 -7.8E-14 -2.1E-21 4.7E-15 0 1.2'" \
     "run 2 did not settle by 60.8 ns" \
     "no result for run 2 (A fall -> Y, state {}, slew 0.3294 ns, load 0.108 pF); a measure may have failed" \
     "the session did not reach its end"]
