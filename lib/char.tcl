@@ -186,10 +186,10 @@ proc apc::slowest_states {measured} {
     dict for {point edges} $first {
         dict for {edge -} $edges {
             foreach figure {0 1} {
-                set best ""
-                dict for {state points} $measured {
-                    set value [lindex [dict get $points $point $edge] $figure]
-                    if {$best eq "" || $value > $top} {
+                set top ""
+                dict for {state figures} $measured {
+                    set value [lindex [dict get $figures $point $edge] $figure]
+                    if {$top eq "" || $value > $top} {
                         set best $state
                         set top $value
                     }
@@ -642,15 +642,23 @@ proc apc::states_of {cell} {
     if {![file exists $file]} {
         return {}
     }
+    if {[catch {read_variable $file states} message]} {
+        refuse [string range $message 5 end]
+    }
+    return $message
+}
+
+# One variable that a generated Tcl file sets, read in a safe interpreter.
+proc apc::read_variable {file name} {
     set f [open $file]
     set text [read $f]
     close $f
     set reader [interp create -safe]
     try {
         $reader eval $text
-        return [$reader eval {set states}]
+        return [$reader eval [list set $name]]
     } on error {message} {
-        refuse "cells/$cell/states.tcl cannot be read: $message"
+        return -code error -errorcode {APC TOOL} "apc: $file cannot be read: $message"
     } finally {
         interp delete $reader
     }
@@ -692,18 +700,7 @@ proc apc::read_tables {file} {
     if {![file exists $file]} {
         return -code error -errorcode {APC TOOL} "apc: no characterisation $file"
     }
-    set f [open $file]
-    set text [read $f]
-    close $f
-    set reader [interp create -safe]
-    try {
-        $reader eval $text
-        return [$reader eval {set tables}]
-    } on error {message} {
-        return -code error -errorcode {APC TOOL} "apc: $file cannot be read: $message"
-    } finally {
-        interp delete $reader
-    }
+    return [read_variable $file tables]
 }
 
 # The side-state search (design review L5), at typ: every sensitising state of each arc with more

@@ -1,15 +1,17 @@
 # char on the kit's sg13g2_inv_1 and sg13g2_buf_4 at typ, beside the kit's typ Liberty: the
-# median and worst relative error of every delay and slew table, a score and not a gate.
-# Usage: tclsh scripts/kitscore.tcl   (from the project's root; writes under build/kitscore/)
+# median and worst relative error of every delay and slew table, a score and not a gate; and the
+# kit cell beside ours (inv_1, buf_4), both by char, at the middle point.
+# Usage: tclsh scripts/kitscore.tcl   (after make; writes under build/kitscore/)
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apc
 
-# The kit cells in the cell table's terms.
+# The kit cells in the cell table's terms, and our cell of the same function.
 set cells {
     sg13g2_inv_1 {kind logic inputs A outputs Y function {Y ~A} drive 1}
     sg13g2_buf_4 {kind logic inputs A outputs X function {X A} drive 4}
 }
+set ours_of {sg13g2_inv_1 inv_1 sg13g2_buf_4 buf_4}
 set kit_lib [apc::kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
 set corner [apc::corner typ]
 
@@ -24,6 +26,18 @@ if {[catch {
         apc::ngspice $run [apc::deck $cell $entry $netlist $corner $runs] [file join $run session.log]
         set ours [apc::tables $cell $entry $corner $runs [apc::parse_session [file join $run session.log] $runs]]
         set theirs [apc::read_timing $kit_lib $cell]
+
+        # Like for like: the kit cell and ours, both by char, at the middle point.
+        set mine [apc::read_tables [file join $root build char [dict get $ours_of $cell] typ tables.tcl]]
+        set point [expr {$apc::middle * 7 + $apc::middle}]
+        foreach tables [list $ours $mine] name [list $cell [dict get $ours_of $cell]] {
+            set arc [lindex [dict get $tables arcs] 0]
+            set pin [dict get $arc input]
+            puts [format "%-13s middle point  cell_rise %.1f ps  cell_fall %.1f ps  capacitance %.3f fF  leakage %.1f pW" $name \
+                [expr {[lindex [dict get $arc rise delay] $point] * 1e3}] [expr {[lindex [dict get $arc fall delay] $point] * 1e3}] \
+                [expr {([dict get $tables pins $pin rise] + [dict get $tables pins $pin fall]) * 500}] \
+                [expr {[tcl::mathop::+ {*}[lmap pair [dict get $tables leakage] {lindex $pair 1}]] / [llength [dict get $tables leakage]]}]]
+        }
         foreach arc [dict get $ours arcs] {
             set output [dict get $arc output]
             set input [dict get $arc input]
@@ -35,7 +49,7 @@ if {[catch {
                 lassign [apc::score [dict get $arc $edge $figure] $values] median worst at
                 set slew [lindex $index_1 [expr {$at / 7}]]
                 set load [lindex $index_2 [expr {$at % 7}]]
-                puts [format "%-13s %-16s median %5.1f %%  worst %+6.1f %% at %s ns, %s pF" $cell $group $median $worst $slew $load]
+                puts [format "%-13s %-13s median %5.1f %%  worst %+6.1f %% at %s ns, %s pF" $cell $group $median $worst $slew $load]
                 dict lappend all $figure {*}[lmap a [dict get $arc $edge $figure] b $values {list $a $b}]
             }
         }
@@ -43,7 +57,7 @@ if {[catch {
     foreach figure {delay slew} {
         set pairs [dict get $all $figure]
         lassign [apc::score [lmap p $pairs {lindex $p 0}] [lmap p $pairs {lindex $p 1}]] median worst
-        puts [format "%-13s %-16s median %5.1f %%  worst %+6.1f %%  (%d points)" all $figure $median $worst [llength $pairs]]
+        puts [format "%-13s %-13s median %5.1f %%  worst %+6.1f %%  (%d points)" all $figure $median $worst [llength $pairs]]
     }
 } message]} {
     puts stderr $message

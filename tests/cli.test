@@ -104,4 +104,13 @@ test cli-15 {char -search on a cell whose arcs have one state each: exit 2, noth
     list {*}[apc_in $bare char inv_1 -search] [file exists [file join $bare build]] [file exists [file join $bare cells inv_1 states.tcl]]
 } -result {2 {} {apc: inv_1 has no arc with more than one side state, so there is nothing to search} 0 0}
 
+test cli-16 {char with a garbled states.tcl: exit 2, naming it, nothing written} -body {
+    set bare [copy_project]
+    set f [open [file join $bare cells inv_1 states.tcl] w]
+    puts $f "set states \{A,Y \{\{\}\}"
+    close $f
+    lassign [apc_in $bare char inv_1 -corners typ] code out err
+    list $code [string match "apc: */cells/inv_1/states.tcl cannot be read: missing close-brace" $err] [file exists [file join $bare build]]
+} -result {2 1 0}
+
 finish

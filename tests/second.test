@@ -1,14 +1,18 @@
 # A second simulation of each kind of figure that char reports (delay, slew, pin capacitance,
 # internal energy, leakage): a hand-written ngspice deck of inv_1 at the middle grid point of each
-# corner (tests/cases/inv_1_hand_CORNER.sp), held to char's tables within 5%.
+# corner (tests/cases/inv_1_hand_CORNER.sp), held to char's tables within 5%. Units: ns, pF, pJ, pW.
 source [file join [file dirname [info script]] common.tcl]
 
-# A line for each figure where ours and theirs differ by more than share of theirs.
-proc apart {figures share} {
+# A line for each figure where ours and theirs differ by more than share of theirs. With a
+# title, every figure is printed too, for the results' table.
+proc apart {figures share {title ""}} {
     set wrong {}
     foreach {name ours theirs} $figures {
+        if {$title ne ""} {
+            puts [format "%s %-16s char %10.5g  deck %10.5g  %+6.2f%%" $title $name $ours $theirs [expr {100.0 * ($ours - $theirs) / abs($theirs)}]]
+        }
         if {abs($ours - $theirs) > $share * abs($theirs)} {
-            lappend wrong [format "%s: char %.5g, by hand %.5g" $name $ours $theirs]
+            lappend wrong [format "%s: char %.5g, hand-written deck %.5g" $name $ours $theirs]
         }
     }
     return $wrong
@@ -51,7 +55,7 @@ foreach corner {typ slow} {
             rise_energy [lindex [dict get $arc rise energy] $point] [expr {([dict get $hand energy_down] - $load * 1e-12 * $vdd * $vdd) * 1e12}] \
             fall_energy [lindex [dict get $arc fall energy] $point] [expr {[dict get $hand energy_up] * 1e12}] \
             leakage_low [lindex [dict get $tables leakage] 0 1] [expr {[dict get $hand leakage_low] * 1e12}] \
-            leakage_high [lindex [dict get $tables leakage] 1 1] [expr {[dict get $hand leakage_high] * 1e12}]] 0.05
+            leakage_high [lindex [dict get $tables leakage] 1 1] [expr {[dict get $hand leakage_high] * 1e12}]] 0.05 "inv_1 $corner"
     } -result {}
 }
 

@@ -1,4 +1,4 @@
-* inv_1 at typ by hand: slew 0.3294 ns, load 64.8 fF, both edges in one transient
+* inv_1 at typ, the second simulation of char's figures: slew 0.3294 ns, load 64.8 fF, both edges in one transient
 .lib cornerMOSlv.lib mos_tt
 .include inv_1.spice
 .temp 25

@@ -4,21 +4,35 @@ Standard cells for multiply-accumulate datapaths that share a die with an RF fro
 and 5-2 compressors with their full adders, XOR gates and helpers, on a taller row (5.88 um) whose
 every cell closes its own guard rings. The wells are biased apart from the rails (VNW, VPW).
 Cells and their state: `cells/cells.tcl` is the cell table; signoff/pending lists what is not
-built yet. Drawn now: tap_1, inv_1.
+built yet. Drawn and characterised now: tap_1, inv_1, buf_4, tiehi, tielo.
 
 ## Commands
 
-    make -j                          every view of every drawn cell, into build/views/CELL/
+    make -j                          every view of every drawn cell, both corners' Liberty
     make test                        the tests, then signoff; what CI runs
+    tclsh apc.tcl char CELL -corners {typ slow}
+                                     NLDM tables, capacitance, energy, leakage into build/char/CELL/CORNER/
     tclsh apc.tcl views CELL         GDS, LEF, extracted netlist with parasitic capacitance, Verilog
+                                     with a specify block from the typ tables (char first)
     tclsh apc.tcl check CELL         the kit's DRC (run_drc.py --no_density), then netgen LVS
     tclsh apc.tcl help               the commands; 'help CMD' for one
     make layouts                     redraw cells/CELL/CELL.mag from cells/CELL/draw.tcl
-    make update-views                copy built LEF and Verilog into views/ for a commit
+    make update-views                copy built LEF, Verilog and Liberty into views/ for a commit
+    make kitscore                    char on the kit's inv_1 and buf_4 beside the kit's typ Liberty
 
-A bad call (unknown cell, missing .mag or CDL, a garbled CDL) prints one line and exits 2 with
-nothing written. A tool that fails prints its log's path and last lines and exits 1; build/
+A bad call (unknown cell, missing .mag or CDL, a garbled CDL, a corner other than typ and slow)
+prints one line and exits 2 with nothing written. A tool that fails prints its log's path and last lines and exits 1; build/
 stays as it was. `apc.tcl check` exits 1 on a DRC violation or an LVS mismatch.
+
+## Characterisation
+
+char simulates the netlist that `signoff extract` writes, one ngspice session per cell and
+corner (typ: mos_tt, 1.20 V, 25 C; slow: mos_ss, 1.08 V, 125 C), on the kit's 7 x 7 index with
+the loads scaled by the cell's drive. scripts/liberty.tcl writes views/lib/apc_typ_1p20V_25C.lib
+and views/lib/apc_slow_1p08V_125C.lib (library `apc`). Every CI run characterises every cell from
+clean, and signoff's [[rebuilt]] holds the committed Liberty to it. An arc with more than one
+side state needs cells/CELL/states.tcl, which `tclsh apc.tcl char CELL -search` writes and which
+is committed. docs/results.md has the figures and how each is measured.
 
 ## Sign-off
 
@@ -28,8 +42,9 @@ that failed stands on signoff/pending. CI fails on SIGNOFF FAIL and SIGNOFF ERRO
 
 ## Tools
 
-Magic, netgen, KLayout with the kit's DRC deck, Icarus Verilog, Tcl 8.6, GNU make, patch,
-`signoff`, and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `.ci/run` installs what is
+Magic, netgen, KLayout with the kit's DRC deck, ngspice with OSDI (the kit's PSP model),
+Icarus Verilog, Tcl 8.6, GNU make, patch, `signoff`, and the IHP SG13G2 kit under PDK_ROOT
+(default /opt/pdk). `.ci/run` installs what is
 missing from Debian's packages and fails when a tool is still missing. PYTHON_EXE names a
 Python with the klayout module, for the kit's run_drc.py.
 
@@ -37,10 +52,12 @@ Python with the klayout module, for the kit's run_drc.py.
 
     apc.tcl, lib/                 the command (Tcl package apc)
     template/                     the row template: numbers, Magic drawing procs, site.lef
-    cells/CELL/                   draw.tcl (hand-placed coordinates), CELL.mag, CELL.cdl
+    cells/CELL/                   draw.tcl (hand-placed coordinates), CELL.mag, CELL.cdl, states.tcl
     scripts/magic/                one Magic batch script per view: draw, gds, lef, ext
-    scripts/verilog.tcl           the functional model, from the cell table
-    views/lef, views/verilog      committed views; each names its generator
+    scripts/verilog.tcl           the functional model, from the cell table, with specify
+    scripts/liberty.tcl           the Liberty of one corner, from char's tables
+    scripts/kitscore.tcl          char on kit cells beside the kit's Liberty (make kitscore)
+    views/lef, views/verilog, views/lib   committed views; each names its generator
     signoff/                      apc.toml, the locked apc.limits.toml, pending
     tests/                        tcltest files; cases/ (own inputs), faults/ (planted bugs)
-    docs/                         template.md, review.md, ci-budget.md
+    docs/                         template.md, review.md, results.md, ci-budget.md

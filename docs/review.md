@@ -11,13 +11,13 @@ signoff/pending.
 | P2 | a Metal1 ring line beside the rail shorts the source straps | The template: the ring ties go up to their own Metal2 lines. signoff's lvs matches inv_1 with VNW and VPW apart from VDD and VSS. |
 | P3 | nBuLay and an uncontacted n+ strip (NBL.e) | The template's rungs. signoff's drc (each cell between taps, the deck's extra rules) and `apc.tcl check` (each cell alone) find no NBL marker in tap_1 or inv_1. |
 | O1 | inner strips without contacts break LU.d, LU.d1 | As P3: both runs include LU.d and LU.d1 and find nothing. |
-| O2 | char and benches must simulate signoff extract's netlist | Open: characterisation and benches. `tests/views.test` holds our extracted view's capacitance to signoff extract's within 10%, net by net. |
+| O2 | char and benches must simulate signoff extract's netlist | char does: each session runs `signoff extract` into its own run folder and simulates that netlist; signoff's arcs check passes every item on it. `tests/views.test` holds our extracted view's capacitance to signoff extract's within 10%, net by net. Open: the benches, which come with the sweeps, chains and noise. |
 | O3 | one routed block holding every row cell | Open: the fill cells and the first block. |
-| O4 | CI characterises from clean; [[rebuilt]] covers Liberty | Open: characterisation. [[rebuilt]] covers views/lef and views/verilog now, and CI builds them from clean. |
+| O4 | CI characterises from clean; [[rebuilt]] covers Liberty | `.ci/run` removes build/ and runs `make all`, which characterises every cell at typ and slow; [[rebuilt]] covers views/lef, views/verilog and views/lib (signoff's rebuilt, 12 of 12 items in the CI run of commit c6379c6). |
 | O5 | Metal2 pin tracks at x = 0.48 k | `tests/lef.test`: every signal pin of every committed LEF holds a Via1 on a Metal2 track and crosses a Metal1 track; A and Y cut 0.005 um short both fail. `apc.tcl views` refuses such a LEF. |
 | L3 | the pending list could hide a regression | signoff/pending has no `apc:*`: each open item has a row of its own, and signoff's lock check compares it with the locked list in every run. |
-| L5 | the slowest side state may change across the table | Open: characterisation (xor2_1). |
-| B2 | timings before the compressors are drawn | Open in part: docs/ci-budget.md has inv_1 and tap_1; xor2_1 and fa_1 come with their cells. |
+| L5 | the slowest side state may change across the table | The search is built (`apc.tcl char CELL -search`): every state at the middle point, the three slowest at the four table corners, each state slowest anywhere kept, tables the worst over them. `tests/char.test` holds the pick (char-4) and runs the search on the kit's xor2_1 (char-13), which keeps both states of each arc. Open: xor2_1's own tables at the corners beside every state, with that cell. |
+| B2 | timings before the compressors are drawn | Open in part: docs/ci-budget.md has views, check and char for inv_1, buf_4 and the tie cells; xor2_1 and fa_1 come with their cells. |
 | B3 | the tree noise bench had no count | Open: the noise bench. |
 | B4 | the CI budget left out signoff's own simulations | docs/ci-budget.md: each part of .ci/run and each signoff check, from this issue's logs. |
 | B5 | abutment junctions over signoff's cap | Open: with the fill cells. Two row cells give 10 side-by-side junctions in 7 rows now (signoff run, abutment), far under 500. |

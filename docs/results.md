@@ -1,0 +1,111 @@
+# Results
+
+Every figure here names the run that made it. Commits are of this repository; "the kit's typ
+Liberty" is `sg13g2_stdcell_typ_1p20V_25C.lib` of the IHP SG13G2 kit under PDK_ROOT.
+
+## Characterisation
+
+`tclsh apc.tcl char CELL -corners {typ slow}` simulates the netlist that `signoff extract` writes
+(design review O2) in one ngspice session per cell and corner: cornerMOSlv's mos_tt at 1.20 V and
+25 C, mos_ss at 1.08 V and 125 C, VNW at vdd and VPW at 0. The input is a straight ramp whose
+20-80% time is the table's slew, so the ramp lasts slew / 0.6. Delays are taken at 50%, slews
+from 20% to 80%, as the kit's Liberty does. Each transient stops once every output is within 1%
+of vdd of its final level; it doubles its stop time until then, at most five times.
+
+The other figures are measured like this:
+
+| figure | how |
+|---|---|
+| input capacitance | the charge the input source delivers over its whole edge, over vdd, at the middle point (slew 0.3294 ns, the fourth load); rise and fall apart, the largest over the pin's arcs |
+| internal energy | the energy from VDD and VNW over the transient, less the leakage over that time and less what charging the load took from VDD (its capacitance times vdd times the swing the output made). An output fall can give a negative value: the input's edge pushes charge back into VDD through the PMOS gate. |
+| leakage | an operating point for every input state; the power from every source, the input's gate current included |
+
+Loads are the kit's index times the cell's drive past the first point, as the kit's own buf_4
+(0.001 to 1.2 pF). Cells with one input have no side state; the side-state search
+(`apc.tcl char CELL -search`) is built and was run on the kit's xor2_1 (test char-13), where it
+keeps both states of each arc.
+
+## Our cells beside the kit's, like for like
+
+Both cells by char at typ, the middle point (slew 0.3294 ns, load 0.0648 pF times the drive),
+from `make kitscore` at commit c6379c6. Areas are from the LEF and the kit's Liberty.
+
+| cell | area (um2) | A capacitance (fF) | cell_rise (ps) | cell_fall (ps) | leakage, mean of states (pW) |
+|---|---|---|---|---|---|
+| inv_1 | 11.29 | 3.92 | 327.3 | 302.7 | 59.1 |
+| sg13g2_inv_1 | 5.44 | 3.10 | 331.3 | 300.6 | 58.0 |
+| buf_4 | 25.40 | 3.52 | 354.2 | 337.3 | 295.7 |
+| sg13g2_buf_4 | 14.52 | 4.14 | 361.1 | 302.6 | 310.2 |
+
+The area is what the taller guard-ringed row costs. inv_1 takes 27% more input capacitance than
+the kit's, most of it from the Metal1 coupling between A and Y (0.41 fF against the kit's 0.07 fF
+in the extracted netlists). buf_4's first stage is a single finger, so its fall, which waits for
+that stage to charge the four output gates, is 11% slower than the kit's, whose first PMOS has
+two fingers (1.68 um); in exchange its input capacitance is 15% lower.
+
+## Second simulation
+
+Each kind of figure that char reports was measured again by a hand-written deck of inv_1
+(tests/cases/inv_1_hand_typ.sp and inv_1_hand_slow.sp): one transient with a pulse source that
+gives both edges, `meas` in the deck, energy integrated from a behavioural source that multiplies
+supply voltage and current, and leakage from a two-point DC sweep. Both decks run at the middle
+point. The figures are the printout of `tclsh tests/second.test` at commit c6379c6, which holds
+each to 5%.
+
+| corner | figure | char | hand deck | difference |
+|---|---|---|---|---|
+| typ | cell_rise | 327.32 ps | 327.32 ps | 0.00% |
+| typ | cell_fall | 302.69 ps | 302.69 ps | 0.00% |
+| typ | rise_transition | 270.89 ps | 270.89 ps | 0.00% |
+| typ | fall_transition | 213.91 ps | 213.91 ps | 0.00% |
+| typ | rise_capacitance | 3.9228 fF | 3.9228 fF | 0.00% |
+| typ | fall_capacitance | 3.9229 fF | 3.9230 fF | 0.00% |
+| typ | rise_power | 5.0567 fJ | 5.0571 fJ | -0.01% |
+| typ | fall_power | -0.4534 fJ | -0.4531 fJ | -0.07% |
+| typ | leakage, A = 0 | 38.20 pW | 38.20 pW | 0.00% |
+| typ | leakage, A = 1 | 80.08 pW | 80.08 pW | 0.00% |
+| slow | cell_rise | 439.01 ps | 439.01 ps | 0.00% |
+| slow | cell_fall | 408.86 ps | 408.86 ps | 0.00% |
+| slow | rise_transition | 401.31 ps | 401.31 ps | 0.00% |
+| slow | fall_transition | 331.67 ps | 331.67 ps | 0.00% |
+| slow | rise_capacitance | 3.8024 fF | 3.8024 fF | 0.00% |
+| slow | fall_capacitance | 3.8011 fF | 3.8025 fF | -0.04% |
+| slow | rise_power | 4.0439 fJ | 4.0479 fJ | -0.10% |
+| slow | fall_power | -0.2570 fJ | -0.2546 fJ | -0.96% |
+| slow | leakage, A = 0 | 132.12 pW | 132.12 pW | 0.00% |
+| slow | leakage, A = 1 | 491.48 pW | 491.48 pW | 0.00% |
+
+The two agree closely because they simulate the same netlist with the same models and input
+waveform; what the deck checks is char's own code (thresholds, edges, senses, units and the
+energy bookkeeping). A swapped edge would show as 8% (cell_rise against cell_fall) and fail. The
+largest difference, 0.96% in the slow corner's fall_power, was not traced further; char's window
+ends sooner after the edge than the deck's.
+
+signoff's arcs check simulates again one delay and slew point of each table, the capacitance,
+the leakage states and the rise plus fall energy of each cell. In the CI run of commit c6379c6
+every item passed (36 of 36): the delays within 0.3%, the slews within 0.8%, the capacitances
+within 0.2% and the energies within 0.3% of its own ngspice runs.
+
+## Score against the kit's tables
+
+char run on the kit's sg13g2_inv_1 and sg13g2_buf_4 (netlists from `signoff extract`) beside
+the kit's typ Liberty, all 49 points of each delay and slew table. From `make kitscore` at
+commit c6379c6. The error is (char - kit) / kit.
+
+| cell | table | median error | worst error | worst at (slew, load) |
+|---|---|---|---|---|
+| sg13g2_inv_1 | cell_rise | 4.0% | -9.4% | 0.0966 ns, 0.0234 pF |
+| sg13g2_inv_1 | cell_fall | 6.1% | -12.6% | 0.0966 ns, 0.0234 pF |
+| sg13g2_inv_1 | rise_transition | 4.5% | -13.4% | 2.5074 ns, 0.3 pF |
+| sg13g2_inv_1 | fall_transition | 6.7% | -18.7% | 1.263 ns, 0.18 pF |
+| sg13g2_buf_4 | cell_rise | 5.6% | -16.2% | 0.0966 ns, 0.001 pF |
+| sg13g2_buf_4 | cell_fall | 7.7% | -15.7% | 0.0186 ns, 0.001 pF |
+| sg13g2_buf_4 | rise_transition | 1.7% | -23.4% | 0.0966 ns, 0.001 pF |
+| sg13g2_buf_4 | fall_transition | 2.8% | -18.4% | 0.0966 ns, 0.001 pF |
+| both | every delay (196 points) | 6.0% | -16.2% | |
+| both | every slew (196 points) | 3.3% | -23.4% | |
+
+char reads faster than the kit's Liberty almost everywhere, most at the lightest loads and
+fastest slews. The kit's Liberty names neither its input waveform nor its extraction, and the
+cause of the difference was not looked into. The middle-point delays above are both by char, so
+this offset does not enter that comparison.
