@@ -406,7 +406,7 @@ proc apc::table_runs {entry states} {
     variable slews
     set points {}
     foreach i [lsearch -all $slews *] {
-        foreach j [lsearch -all $slews *] { lappend points [list $i $j] }
+        foreach j [lsearch -all $::apc::loads *] { lappend points [list $i $j] }
     }
     set runs {}
     foreach arc [arcs $entry] {
