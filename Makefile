@@ -16,7 +16,7 @@ APC := lappend auto_path lib; package require apc;
 
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.mag))))
 DRAWINGS := $(sort $(patsubst cells/%/draw.tcl,%,$(wildcard cells/*/draw.tcl)))
-CHARRED := $(shell echo '$(APC) puts [lmap c [apc::drawn] {expr {[dict get [apc::cell $$c] kind] in {logic tie} ? $$c : [continue]}}]' | tclsh)
+CHARRED := $(shell echo '$(APC) puts [apc::characterised]' | tclsh)
 CORNERS := typ slow
 $(foreach k,$(CORNERS),$(eval LIB_$(k) := build/lib/$(shell echo '$(APC) puts [apc::library_name $(k)]' | tclsh).lib))
 LIBS := $(foreach k,$(CORNERS),$(LIB_$(k)))

@@ -149,6 +149,11 @@ proc apc::sense {states} {
     return [lindex $senses 0]_unate
 }
 
+# The drawn cells that char characterises: those with a device and an output (logic and ties).
+proc apc::characterised {} {
+    return [lmap cell [drawn] {expr {[dict get [cell $cell] kind] in {logic tie} ? $cell : [continue]}}]
+}
+
 # The loads of a cell's index, in pF.
 proc apc::loads_of {entry} {
     variable loads

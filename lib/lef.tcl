@@ -2,6 +2,20 @@
 # signal pin has a Metal1 shape that holds a Via1 centred on a Metal2 track (x = 0.48 k, the
 # kit's Metal2 pitch and offset) and crosses a Metal1 track (y = 0.42 k).
 
+# A LEF macro's SIZE: {width height} in um, or an error for a missing file or a LEF with none.
+proc apc::lef_size {file} {
+    if {![file exists $file]} {
+        return -code error -errorcode {APC TOOL} "apc: no LEF $file"
+    }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    if {![regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;} $text - width height]} {
+        return -code error -errorcode {APC TOOL} "apc: $file has no SIZE"
+    }
+    return [list $width $height]
+}
+
 # {pin {use USE direction DIR shapes {{layer x1 y1 x2 y2} ...}} ...} of one MACRO, or an error
 # for a file that is missing or garbled.
 proc apc::read_lef {file macro} {

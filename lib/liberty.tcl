@@ -157,7 +157,7 @@ proc apc::liberty_cell {cell entry area tables} {
     }
     set related [list "      related_power_pin : VDD;" "      related_ground_pin : VSS;"]
     set loads [expr {$tables eq "" ? {} : [dict get $tables loads]}]
-    set max_load [expr {[lindex $::apc::loads end] * [dict get $entry drive]}]
+    set max_load [lindex [loads_of $entry] end]
     foreach pin [dict get $entry inputs] {
         if {$tables eq "" || ![dict exists $tables pins $pin]} {
             return -code error "apc: $cell: no capacitance of input $pin in its tables"

@@ -10,24 +10,13 @@ package require apc
 if {[catch {
     apc::corner $corner
     set groups {}
+    set characterised [apc::characterised]
     foreach cell [apc::drawn] {
         set entry [apc::cell $cell]
-        set kind [dict get $entry kind]
-        if {$kind eq "fill"} continue
-
-        set lef [file join $root build views $cell $cell.lef]
-        if {![file exists $lef]} {
-            error "apc: no LEF of $cell ($lef); run tclsh apc.tcl views $cell"
-        }
-        set f [open $lef]
-        set text [read $f]
-        close $f
-        if {![regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;} $text - width height]} {
-            error "apc: $lef has no SIZE"
-        }
-
+        if {[dict get $entry kind] eq "fill"} continue
+        lassign [apc::lef_size [file join $root build views $cell $cell.lef]] width height
         set tables ""
-        if {$kind ne "tap"} {
+        if {$cell in $characterised} {
             set tables [apc::read_tables [file join $root build char $cell $corner tables.tcl]]
         }
         lappend groups [apc::liberty_cell $cell $entry [expr {$width * $height}] $tables]

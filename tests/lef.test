@@ -47,4 +47,12 @@ test lef-6 {a missing LEF, a garbled one, a macro that is not there: errors} -se
         [catch {apc::pin_faults [file join $root views lef inv_1.lef] inv_2} e4] [string match "*no whole MACRO inv_2*" $e4]
 } -match glob -result {1 {apc: no LEF *no_such.lef} 1 1 1 1 1 1}
 
+test lef-7 {the SIZE of a LEF; a missing LEF or one with no SIZE is an error} -setup {
+    set bare [makeFile "MACRO inv_1\nEND inv_1" bare.lef]
+} -body {
+    list [apc::lef_size [file join $root views lef inv_1.lef]] \
+        [catch {apc::lef_size [file join $root views lef no_such.lef]} e1] [string match "apc: no LEF *no_such.lef" $e1] \
+        [catch {apc::lef_size $bare} e2] [string match "apc: *bare.lef has no SIZE" $e2]
+} -result {{1.920 5.880} 1 1 1 1}
+
 finish

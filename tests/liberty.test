@@ -114,7 +114,7 @@ test liberty-7 {the committed libraries: every drawn cell but fill, the LEF's ar
             set at [string first "cell ($cell)" $text]
             if {$at < 0} { lappend wrong "$corner $cell: missing"; continue }
             set body [apc::group_body $text $at]
-            regexp {SIZE ([\d.]+) BY ([\d.]+)} [viewFile [file join $root views lef $cell.lef]] - w h
+            lassign [apc::lef_size [file join $root views lef $cell.lef]] w h
             if {![regexp {area : ([\d.]+);} $body - area] || abs($area - $w * $h) > 1e-4} { lappend wrong "$corner $cell: area" }
             set arcs [lsort [lmap arc [apc::arcs $entry] {list [dict get $arc input] [dict get $arc output]}]]
             set found {}
