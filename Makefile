@@ -1,15 +1,20 @@
 # The apc cell library's build.
-#   make -j            every view of every drawn cell and both corners' Liberty, only what changed
-#   make test          the tests, then signoff; what .ci/run runs after installing the tools
+#   make -j            every view of every drawn cell and the routed block, only what changed
+#   make -j lib        characterise every cell at both corners (one ngspice session a target),
+#                      write views/lib and a stamp of each cell and corner (views/lib/stamps/)
+#   make -j verify     char -verify on every cell and corner: stamps and a re-simulated sample
+#   make test          verify, the tests, then signoff; what .ci/run runs after installing the tools
+#   make -j release    every table rebuilt from clean, then signoff on signoff/release.toml
 #   make check         apc.tcl check (kit DRC, netgen LVS) on every drawn cell
 #   make layouts       redraw cells/CELL/CELL.mag from cells/CELL/draw.tcl
-#   make update-views  copy the built LEF, Verilog and Liberty into views/ to be committed, and
-#                      write doc/cells.md from the cell table and those LEFs
+#   make update-views  copy the built LEF and Verilog into views/ to be committed, and write
+#                      doc/cells.md from the cell table and those LEFs
 #   make kitscore      char on the kit's inv_1 and buf_4 beside the kit's typ Liberty
 #   make block         apc.tcl block: the routed block in build/block/ (OpenROAD, Magic)
 #   make pictures      a PNG of each drawn cell in build/pictures/ (KLayout)
 # A cell is drawn when cells/CELL/CELL.mag exists. Cells with a device are characterised at
-# both corners (build/char/CELL/CORNER/tables.tcl), one ngspice session a target.
+# both corners (build/char/CELL/CORNER/tables.tcl). The views read the committed views/lib,
+# which only make lib writes, so an everyday build never characterises.
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -26,12 +31,28 @@ LIBS := $(foreach k,$(CORNERS),$(LIB_$(k)))
 COMMON := cells/cells.tcl $(wildcard template/*) $(wildcard lib/*.tcl) apc.tcl
 CHAR_INPUTS := $(COMMON) signoff/apc.toml signoff/apc.limits.toml
 
-.PHONY: all views char lib block check test signoff layouts update-views kitscore pictures clean
-all: views lib block
+VERIFY := $(foreach k,$(CORNERS),$(foreach c,$(CHARRED),verify-$(c)-$(k)))
+
+.PHONY: all views char lib verify release block check test signoff layouts update-views kitscore pictures clean $(VERIFY)
+all: views block
 
 views: $(foreach c,$(CELLS),build/views/$(c)/$(c).lef)
 char: $(foreach k,$(CORNERS),$(foreach c,$(CHARRED),build/char/$(c)/$(k)/tables.tcl))
+
 lib: $(LIBS)
+	echo '$(APC) apc::commit_libraries {$(CORNERS)}' | tclsh
+
+verify: $(VERIFY)
+$(foreach k,$(CORNERS),$(foreach c,$(CHARRED),$(eval verify-$(c)-$(k): ; tclsh apc.tcl char $(c) -corners $(k) -verify)))
+
+# The release rebuilds every table from clean into build/lib and holds views/lib to it.
+release: views
+	rm -rf build/char build/lib
+	$(MAKE) $(LIBS)
+	signoff run signoff/release.toml | tee build/release.out
+	@echo "--- signoff/pending ---"; cat signoff/pending
+	@! grep -qE '^SIGNOFF (FAIL|ERROR)' build/release.out
+	@grep -qE '^SIGNOFF (PASS|OPEN)' build/release.out
 
 # One rule builds all four views of a cell; the LEF stands for them. The Verilog's specify
 # block reads the typ tables.
@@ -69,7 +90,7 @@ check: $(CELLS:%=check-%)
 check-%:
 	tclsh apc.tcl check $*
 
-test: views lib block
+test: views verify block
 	tclsh tests/all.tcl
 	signoff run signoff/apc.toml | tee build/signoff.out
 	@echo "--- signoff/pending ---"; cat signoff/pending
@@ -82,9 +103,8 @@ signoff:
 layouts:
 	for c in $(DRAWINGS); do APC_CELL=$$c $(MAGIC) scripts/magic/draw.tcl < /dev/null | grep -q "^APC DRAWN $$c$$" || exit 1; done
 
-update-views: views lib
+update-views: views
 	for c in $(CELLS); do cp build/views/$$c/$$c.lef views/lef/; cp build/views/$$c/$$c.v views/verilog/; done
-	mkdir -p views/lib && cp $(LIBS) views/lib/
 	tclsh scripts/cells_doc.tcl > doc/cells.md
 
 kitscore: views

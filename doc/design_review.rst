@@ -34,7 +34,7 @@ signoff/pending.
      - ``tclsh apc.tcl block`` places and routes block/apc_block.v, which names every drawn cell with a function (``tests/block.test``, block-4 and block-5, refuses a top without one), with tap_1 and fill_1, fill_2 and fill_4 placed by the script, each fill at least once; signoff's routed check passes on it in every CI run (uses every row cell as drawn, DRC, LVS). Open: the reduction tree beside it, which comes with cmp42_1, fa_1 and ha_1.
    * - O4
      - CI characterises from clean; [[rebuilt]] covers Liberty
-     - ``.ci/run`` removes build/ and runs ``make all``, which characterises every cell at typ and slow; [[rebuilt]] covers views/lef, views/verilog and views/lib (signoff's rebuilt, 12 of 12 items in the CI run of commit c6379c6).
+     - Changed by the second review's case 2. ``.ci/run`` removes build/, builds every view and runs ``make verify``, which holds views/lib to its stamps and re-simulates three points of every timing group; it no longer characterises from clean. ``make release`` does, and signoff/release.toml adds [[rebuilt]] over views/lib to the everyday configuration, whose [[rebuilt]] covers views/lef and views/verilog.
    * - O5
      - Metal2 pin tracks at x = 0.48 k
      - ``tests/lef.test``: every signal pin of every committed LEF holds a Via1 on a Metal2 track and crosses a Metal1 track; A and Y cut 0.005 um short both fail. ``apc.tcl views`` refuses such a LEF.
@@ -79,7 +79,7 @@ reckoning that would show it.
    * - 2
      - characterising cmp62_1 overruns CI on two cores
      - Held as reckoned: 50 groups x 49 points x 3.3 s is 135 core-minutes a corner, 270 for typ and slow, against 220 on two cores.
-     - Not built yet: ``command:char:budget`` carries the rule.
+     - Built: CI no longer characterises. ``make lib`` builds the full tables on all cores and writes views/lib with a stamp of each cell and corner, and ``make verify`` (``apc.tcl char CELL -verify``) holds the committed Liberty to its stamps and re-simulates three points of every timing group, pin capacitance and leakage. ``make release`` rebuilds every table from clean and signoff's rebuilt holds views/lib to it (signoff/release.toml). The transients are about five times cheaper (``tests/step.test``). Tests: ``tests/stamp.test``. CI budget (the document) has the costs and the reckoning for cmp42_1 and cmp62_1.
    * - 3
      - Liberty keeps only the slowest side state, so hold analysis is optimistic
      - Held by reasoning: Cout1 = (I1^I2^I3^I4) ? I5 : I4 is one mux delay from I4 with the select settled, three levels with it switching; a table of the slowest state gives both.
@@ -103,10 +103,53 @@ review's numbering). Open parts stand as rows of signoff/pending.
      - Open: no drawn cell has a multi-state arc yet. The rule (split only where states differ by more than 5% or 2 ps at a probe point; count groups per cell and extrapolate from fa_1 and cmp42_1 before cmp62_1) comes with the conditional timing groups, ``command:char:fastest_state``, and the group counts with the CI budget of fa_1 and cmp42_1.
    * - R2
      - with stamps on the inputs only, a hand-edited table passes CI
-     - Open: there is no stamped mode yet; every CI run characterises every cell from clean and signoff's rebuilt holds the committed Liberty to it within 1%. The stamp with the sha256 of each Liberty cell group, and the patch that edits one table value, come with ``command:char:budget``.
+     - Each stamp holds the sha256 of the Liberty cell group as char wrote it, and ``char -verify`` fails on a committed group whose text differs. ``tests/stamp.test`` applies tests/faults/lib_typ_inv_1_cell_rise.patch (one cell_rise value of inv_1 raised 4.9%) to a copy of views/lib and expects -verify to fail naming the liberty part and ``make lib``.
    * - R3
      - one fastest-state group does not give the minimum for hold
      - Open: comes with ``command:char:fastest_state``, with the test on the kit's sg13g2_a21oi_2 tables (the minimum over the written groups within 5% of the minimum over all states).
    * - R4
      - the tap distance left out the via stack and the staggered taps
      - The block places its taps at 48 um in every row, at the same x in every row (The row template, section The block), and The row template, section Tap distance, reckons the IR drop and electromigration over the whole feed path: rail, branch, Via1 to Via3 cuts. ``tests/template.test`` (template-6) holds the narrowest element of that path under its bound at the template's tap pitch.
+
+Review of the plan's changes after the second landing
+-----------------------------------------------------
+
+The findings of the review of the plan's changes after the second landing (R5 to R14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - finding
+     - what
+     - covered by
+   * - R5
+     - nothing held char's energy to the 1 ps deck
+     - ``tests/step.test`` holds every table point of inv_1 and the middle point and four corners of every buf_4 arc, at typ and slow, to the 1 ps reference deck within 0.5% in delay and slew and within 2% or 0.2 fJ in energy. The sample of ``char -verify`` holds energy to 2% or 0.2 fJ. The stop rule as first planned left 1.7 fJ of buf_4's 18.5 fJ (9%) when its inner node was still charging, so the rule also waits for the supply current less the load's to fall under 1 uA (Results, section Transient step).
+   * - R6
+     - a faster-start table in a ``when`` group would serve setup too
+     - Open: comes with ``command:char:fastest_state``.
+   * - R7
+     - multiplexer Couts glitch on single toggles
+     - Open: comes with cmp62_1 and cmp52_1.
+   * - R8
+     - 32 vectors in one transient miss most single toggles
+     - Open: comes with the sweep (``command:sweep``).
+   * - R9
+     - the stamp left out the files that the model section pulls in
+     - The stamp hashes the model file and section, every file that the section pulls in through .include and .lib, the OSDI files and ngspice's version line. ``tests/stamp.test`` (stamp-2) changes one parameter in a copy of sg13g2_moslv_parm.lib, and (stamp-8) runs ``char -verify`` on a kit whose models folder holds that copy, which fails naming the models part.
+   * - R10
+     - iverilog drops SDF COND entries
+     - Open: comes with the conditional specify paths.
+   * - R11
+     - a runt glitch that turns back before 50% is not counted
+     - Open: comes with the sweeps and the noise bench.
+   * - R12
+     - the budget's planned shares left the new tests out
+     - CI budget (the document) has rows for the 1 ps comparison (``tests/step.test``) and the stamp tests; the space test and the noise toggles come with their parts.
+   * - R13
+     - fa_1 and ha_1 would land at the 1 ps step
+     - The faster transients and the stamps are built before fa_1 and ha_1, tested on inv_1 and buf_4.
+   * - R14
+     - the Cells section named the Liberty library ``apc``
+     - Open: each corner's file still declares ``library (apc)``; the names per corner come with the Liberty repairs.

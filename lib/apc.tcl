@@ -250,7 +250,7 @@ proc apc::publish {tmp target} {
     file delete -force $tmp
 }
 
-foreach part {run lef netlist cli views check char liberty block bench} {
+foreach part {run lef netlist cli views check char stamp liberty block bench} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

@@ -15,10 +15,19 @@ namespace eval apc {
     variable slew_low 0.2
     variable slew_high 0.8
 
-    # Edge start (ns), the settle band (share of vdd) and how often a run may double its stop time.
+    # Edge start (ns), the settle band (share of vdd), and how far past its first guess of the
+    # stop time a run may go before it counts as unsettled.
     variable edge_ns 0.1
     variable settle_share 0.01
-    variable settle_tries 5
+    variable settle_limit 16
+    variable quiet_ua 1.0
+
+    # Time step. Each input ramp is written as collinear PWL pieces, whose ends are breakpoints,
+    # and TMAX is a twentieth of a guess of the output slew, at most 10 ps. The reference deck
+    # (step "reference") keeps the 1 ps step and the stop time that doubles until settled.
+    variable ramp_pieces 10
+    variable step_max_ps 10.0
+    variable reference_tries 5
 }
 
 # --- corners, from the specification's [[corner]] tables ---
@@ -236,37 +245,52 @@ proc apc::netlist_ports {file cell} {
 # One run of the session: a dict with id, kind (tran or op), and for tran: input, output, state,
 # edge (of the input: rise, fall), out_edge, slew (ns), load (pF), i, j (the table's indices).
 # The deck drives each input by a ramp between two levels and loads each output by a capacitor,
-# all set by alterparam before each run.
-proc apc::deck {cell entry netlist corner runs} {
+# all set by alterparam before each run. step is "fast" (char's deck) or "reference" (1 ps).
+proc apc::deck {cell entry netlist corner runs {step fast}} {
     variable edge_ns
     variable slew_low
     variable slew_high
     variable settle_share
-    variable settle_tries
+    variable settle_limit
+    variable quiet_ua
+    variable reference_tries
+    if {$step ni {fast reference}} {
+        return -code error "apc: no deck step '$step'; it is fast or reference"
+    }
     set vdd [dict get $corner vdd]
     set ports [netlist_ports $netlist $cell]
     set inputs [dict get $entry inputs]
     set outputs [dict get $entry outputs]
-    set lines [list "* apc char: $cell at [dict get $corner name], [llength $runs] runs, one session"]
+    set lines [list "* apc char: $cell at [dict get $corner name], [llength $runs] runs, one session, $step step"]
     lappend lines {*}[model_lines $corner]
     lappend lines ".include [file tail $netlist]" ".temp [dict get $corner temp]" ".option seed=1"
-    set params [list vdd=$vdd ramp=1e-11 t0=[expr {$edge_ns * 1e-9}]]
+    set band [expr {$vdd * $settle_share}]
+    set params [list vdd=$vdd ramp=1e-11 t0=[expr {$edge_ns * 1e-9}] band=$band quiet=[expr {$quiet_ua * 1e-6}]]
     foreach pin $inputs { lappend params v0_$pin=0 v1_$pin=0 }
-    foreach pin $outputs { lappend params cl_$pin=1e-15 }
+    foreach pin $outputs { lappend params cl_$pin=1e-15 final_$pin=0 }
     lappend lines ".param [join $params { }]"
     lappend lines "xdut [join $ports { }] $cell"
     lappend lines "vvdd VDD 0 {vdd}" "vvss VSS 0 0" "vvnw VNW 0 {vdd}" "vvpw VPW 0 0"
     foreach pin $inputs {
-        lappend lines "v$pin $pin 0 pwl(0 {v0_$pin} {t0} {v0_$pin} {t0+ramp} {v1_$pin})"
+        lappend lines "v$pin $pin 0 pwl([ramp_points $pin])"
     }
     foreach pin $outputs {
-        lappend lines "cl_$pin $pin 0 {cl_$pin}"
+        lappend lines "vload_$pin $pin load_$pin 0" "cl_$pin load_$pin 0 {cl_$pin}"
     }
+
+    # The stop rule: done is 1 once the input ramp is over, every output is in its band, and
+    # the supply current less what charges the loads has fallen under quiet. Without the last
+    # term buf_4's inner node was still charging when its output had settled (1.7 fJ of 18.5 fJ
+    # at the smallest slew and load).
+    set within [lmap pin $outputs {string cat "(abs(v($pin) - final_$pin) < band)"}]
+    set loading [join [lmap pin $outputs {string cat "max(i(vload_$pin), 0)"}] " + "]
+    lappend lines "bdone done 0 v = {(time > t0 + ramp) && [join $within { && }]\
+        && (abs(-i(vvdd) - i(vvnw) - ($loading)) < quiet) ? 1 : 0}"
+
     lappend lines ".control" "set num_threads=1" "setplot const"
     set half [expr {$vdd / 2.0}]
     set low [expr {$vdd * $slew_low}]
     set high [expr {$vdd * $slew_high}]
-    set band [expr {$vdd * $settle_share}]
     foreach run $runs {
         set id [dict get $run id]
         set levels [dict get $run levels]
@@ -290,19 +314,31 @@ proc apc::deck {cell entry netlist corner runs} {
         set ramp [expr {[dict get $run slew] * 1e-9 / ($slew_high - $slew_low)}]
         foreach pin $outputs {
             set load [expr {$pin eq $output ? [dict get $run load] : [lindex [dict get $run loads] 0]}]
-            lappend lines "alterparam cl_$pin=[expr {$load * 1e-12}]"
+            lappend lines "alterparam cl_$pin=[expr {$load * 1e-12}]" \
+                "alterparam final_$pin=[expr {[dict get $run finals $pin] * $vdd}]"
         }
         lappend lines "alterparam ramp=$ramp" "reset"
-        # Stop once every output is within the band of its final level; double the stop time
-        # until then, a fixed number of times. The flag is a variable, which outlives the plots.
         set stop [expr {$edge_ns * 1e-9 + $ramp + [dict get $run settle_ns] * 1e-9}]
-        lappend lines "let tstop = $stop" "set settled = 0" "repeat $settle_tries" \
-            "  tran 1e-12 \$&tstop" "  let ok = 1"
-        dict for {pin level} [dict get $run finals] {
-            lappend lines "  let ok = ok and (abs(v($pin)\[length(time) - 1\] - [expr {$level * $vdd}]) lt $band)"
+        if {$step eq "fast"} {
+            # One transient to the stop rule; reset clears the breakpoint, so it is set each run.
+            set tmax [step_max $entry [dict get $run load]]
+            lappend lines "stop when v(done) > 0.5" \
+                "tran $tmax [expr {$stop * $settle_limit}] 0 $tmax" \
+                "let tend = time\[length(time) - 1\]" \
+                "let settled = v(done)\[length(time) - 1\]" \
+                "echo \"APC settle $id \$&settled \$&tend\""
+        } else {
+            # Double the stop time until every output ends in its band, a fixed number of times.
+            # The flag is a variable, which outlives the plots.
+            lappend lines "let tstop = $stop" "set settled = 0" "repeat $reference_tries" \
+                "  tran 1e-12 \$&tstop" "  let ok = 1"
+            dict for {pin level} [dict get $run finals] {
+                lappend lines "  let ok = ok and (abs(v($pin)\[length(time) - 1\] - [expr {$level * $vdd}]) lt $band)"
+            }
+            lappend lines "  if ok" "    set settled = 1" "    break" "  end" "  destroy all" \
+                "  let tstop = tstop * 2" "end" "let tend = time\[length(time) - 1\]" \
+                "echo \"APC settle $id \$settled \$&tend\""
         }
-        lappend lines "  if ok" "    set settled = 1" "    break" "  end" "  destroy all" \
-            "  let tstop = tstop * 2" "end" "echo \"APC settle $id \$settled \$&tstop\""
         set in_edge [dict get $run edge]
         set out_edge [dict get $run out_edge]
         lassign [expr {$out_edge eq "rise" ? [list $low $high] : [list $high $low]}] first second
@@ -310,16 +346,36 @@ proc apc::deck {cell entry netlist corner runs} {
         lappend lines \
             "meas tran delay trig v($input) val=$half $in_edge=1 targ v($output) val=$half $out_edge=last" \
             "meas tran slew trig v($output) val=$first $out_edge=last targ v($output) val=$second $out_edge=last" \
-            "meas tran qdd integ i(vvdd) from=$from to=\$&tstop" \
-            "meas tran qnw integ i(vvnw) from=$from to=\$&tstop" \
-            "meas tran qin integ i(v$input) from=$from to=\$&tstop" \
+            "meas tran qdd integ i(vvdd) from=$from to=\$&tend" \
+            "meas tran qnw integ i(vvnw) from=$from to=\$&tend" \
+            "meas tran qin integ i(v$input) from=$from to=\$&tend" \
             "meas tran vstart find v($output) at=$from" \
             "let vend = v($output)\[length(time) - 1\]" \
-            "echo \"APC tran $id \$&tstop \$&delay \$&slew \$&qdd \$&qnw \$&qin \$&vstart \$&vend\"" \
+            "echo \"APC tran $id \$&tend \$&delay \$&slew \$&qdd \$&qnw \$&qin \$&vstart \$&vend\"" \
             "destroy all"
     }
     lappend lines "echo \"APC end [llength $runs]\"" "quit" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# The PWL points of an input's ramp from v0_PIN at t0 to v1_PIN at t0 + ramp, in equal pieces.
+proc apc::ramp_points {pin} {
+    variable ramp_pieces
+    set points [list 0 "{v0_$pin}" "{t0}" "{v0_$pin}"]
+    for {set k 1} {$k < $ramp_pieces} {incr k} {
+        set share [expr {double($k) / $ramp_pieces}]
+        lappend points "{t0 + $share * ramp}" "{v0_$pin + $share * (v1_$pin - v0_$pin)}"
+    }
+    lappend points "{t0 + ramp}" "{v1_$pin}"
+    return [join $points " "]
+}
+
+# TMAX of a run (s): a twentieth of g, a guess of the output slew from load and drive
+# (20 ps + 5 ns/pF x load / drive, fitted on xor2_1), and at most step_max_ps.
+proc apc::step_max {entry load} {
+    variable step_max_ps
+    set guess [expr {20e-12 + 5e-9 * $load / [dict get $entry drive]}]
+    return [expr {min($guess / 20.0, $step_max_ps * 1e-12)}]
 }
 
 # Read a session's log: {id {figure value ...} ...} for every run, in the runs' order. A missing
@@ -350,7 +406,11 @@ proc apc::parse_session {log runs} {
             settle {
                 lassign $values settled stop
                 if {!$settled} {
-                    return -code error -errorcode {APC TOOL} "apc: $log: run $id did not settle by [format %.3g [expr {$stop * 1e9}]] ns"
+                    set name ""
+                    foreach run $runs {
+                        if {[dict get $run id] == $id} { set name " ([run_name $run])" }
+                    }
+                    return -code error -errorcode {APC TOOL} "apc: $log: run $id$name did not settle by [format %.3g [expr {$stop * 1e9}]] ns"
                 }
             }
             tran {
@@ -382,12 +442,10 @@ proc apc::run_name {run} {
 
 # Run ngspice on a deck in its folder, with a .spiceinit that loads the kit's PSP model.
 proc apc::ngspice {folder deck log} {
-    set osdi [kit libs.tech ngspice osdi psp103.osdi]
-    if {![file exists $osdi]} {
-        return -code error -errorcode {APC TOOL} "apc: no PSP model $osdi"
-    }
     set f [open [file join $folder .spiceinit] w]
-    puts $f "osdi $osdi"
+    foreach osdi [osdi_files] {
+        puts $f "osdi $osdi"
+    }
     close $f
     set f [open [file join $folder session.sp] w]
     puts -nonewline $f $deck
@@ -404,16 +462,26 @@ proc apc::ngspice {folder deck log} {
     }
 }
 
+# The compiled models that every session loads: the kit's PSP.
+proc apc::osdi_files {} {
+    set osdi [kit libs.tech ngspice osdi psp103.osdi]
+    if {![file exists $osdi]} {
+        return -code error -errorcode {APC TOOL} "apc: no PSP model $osdi"
+    }
+    return [list $osdi]
+}
+
 # --- characterising one cell at one corner ---
 
 # The runs that fill the tables of every arc: for each kept state, each input edge, each slew
-# and load; then the leakage of every input state. states: {input,output {vector ...}} from
-# cells/CELL/states.tcl, or empty where each arc has one state.
-proc apc::table_runs {entry states} {
+# and load (or only the {i j} points given); then the leakage of every input state. states:
+# {input,output {vector ...}} from cells/CELL/states.tcl, or empty where each arc has one state.
+proc apc::table_runs {entry states {points {}}} {
     variable slews
-    set points {}
-    foreach i [lsearch -all $slews *] {
-        foreach j [lsearch -all $::apc::loads *] { lappend points [list $i $j] }
+    if {![llength $points]} {
+        foreach i [lsearch -all $slews *] {
+            foreach j [lsearch -all $::apc::loads *] { lappend points [list $i $j] }
+        }
     }
     set runs {}
     foreach arc [arcs $entry] {
@@ -477,7 +545,7 @@ proc apc::finals {entry levels} {
 }
 
 # A first guess of the time an output needs to settle after the input's ramp (ns): a fixed part
-# and about 15 ns a pF at drive 1. A run that has not settled doubles it.
+# and about 15 ns a pF at drive 1. A run may go on to settle_limit times its stop time.
 proc apc::settle_guess {entry load} {
     return [expr {0.3 + 15.0 * $load / [dict get $entry drive]}]
 }
@@ -650,13 +718,14 @@ proc apc::worst_tables {cell arc figures vectors} {
 # --- the command ---
 
 proc apc::cmd_char {args} {
-    set usage "usage: tclsh apc.tcl char CELL ?-corners {typ slow}?"
+    set usage "usage: tclsh apc.tcl char CELL ?-corners {typ slow}? ?-search | -verify?"
     if {![llength $args] || [string match -* [lindex $args 0]]} {
         refuse $usage
     }
     set args [lassign $args cell]
     set names [dict keys [corners]]
     set search 0
+    set verify 0
     while {[llength $args]} {
         set args [lassign $args option]
         switch -- $option {
@@ -665,9 +734,11 @@ proc apc::cmd_char {args} {
                 set args [lassign $args names]
             }
             -search { set search 1 }
+            -verify { set verify 1 }
             default { refuse $usage }
         }
     }
+    if {$search && $verify} { refuse $usage }
     if {![llength $names]} { refuse $usage }
     foreach name $names {
         if {$name ni {typ slow}} {
@@ -681,6 +752,13 @@ proc apc::cmd_char {args} {
         return [search $cell $entry]
     }
     set states [states_of $cell]
+    if {$verify} {
+        foreach name $names {
+            set compared [verify $cell $entry [corner $name] $states]
+            puts "apc char $cell $name -verify: the stamp holds and $compared sampled values lie within tolerance; build/verify/$cell/$name/report.txt"
+        }
+        return 0
+    }
     foreach name $names {
         set target [path build char $cell $name]
         set tmp [scratch $target]
@@ -729,6 +807,10 @@ proc apc::char_into {cell entry corner states folder} {
     set f [open [file join $folder tables.tcl] w]
     puts $f "# $cell at [dict get $corner name]: written by tclsh apc.tcl char from session.sp beside it."
     puts $f [list set tables $tables]
+    close $f
+    set f [open [file join $folder inputs.stamp] w]
+    puts $f "# $cell at [dict get $corner name]: the stamp of what char simulated, written by tclsh apc.tcl char."
+    puts $f [list set parts [input_stamp $cell $corner $netlist]]
     close $f
     return $tables
 }
