@@ -34,13 +34,13 @@ char: $(foreach k,$(CORNERS),$(foreach c,$(CHARRED),build/char/$(c)/$(k)/tables.
 lib: $(LIBS)
 
 # One rule builds all four views of a cell; the LEF stands for them. The Verilog's specify
-# block reads the typ tables.
+# block reads the committed typ Liberty.
 build/views/%.lef: $(COMMON) $(wildcard scripts/magic/*.tcl) scripts/verilog.tcl
 	tclsh apc.tcl views $(notdir $*)
 
 # The cell's own sources, as prerequisites named by the cell.
 $(foreach c,$(CELLS),$(eval build/views/$(c)/$(c).lef: cells/$(c)/$(c).mag cells/$(c)/$(c).cdl))
-$(foreach c,$(CHARRED),$(eval build/views/$(c)/$(c).lef: build/char/$(c)/typ/tables.tcl))
+$(foreach c,$(CELLS),$(eval build/views/$(c)/$(c).lef: views/$(LIB_typ:build/%=%)))
 
 # One ngspice session a cell and corner.
 $(foreach k,$(CORNERS),$(foreach c,$(CHARRED),$(eval build/char/$(c)/$(k)/tables.tcl: \

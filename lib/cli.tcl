@@ -7,8 +7,8 @@ namespace eval apc {
         views {views CELL
     Writes build/views/CELL/: CELL.gds (Magic), CELL.lef (Magic, SITE apc_site),
     CELL.spice (Magic extraction with parasitic capacitance, the cell table's port order)
-    and CELL.v (the functional model from cells/cells.tcl, with a specify block from
-    build/char/CELL/typ/tables.tcl where the cell has arcs: run char first).} \
+    and CELL.v (the functional model from cells/cells.tcl, with a specify block from the
+    committed typ Liberty, views/lib/apc_typ_1p20V_25C.lib, where the cell has arcs).} \
         check {check CELL
     The kit's KLayout DRC (run_drc.py --no_density) on the cell alone, then netgen LVS with
     the kit's setup against cells/CELL/CELL.cdl. Writes build/check/CELL/. Exit 0 clean,

@@ -1,5 +1,5 @@
-# Liberty: the text of one cell group from char's tables, the library around the cells, and a
-# reader of timing tables (ours and the kit's) for the Verilog specify block and the tests.
+# Liberty: the text of one cell group from char's tables, the library around the cells, and
+# readers of a committed cell (ours) and of timing tables (the kit's).
 
 namespace eval apc {
     variable supply_pins {
@@ -318,6 +318,172 @@ proc apc::read_timing {file cell} {
     return $result
 }
 
+# One cell of a Liberty file as a dict:
+#   area, cell_leakage_power (where the file has it), leakage {{when value} ...}
+#   pins     {PIN {direction capacitance rise_capacitance fall_capacitance}} of the input pins
+#   timing   {output related when sense tables} for each timing group, in file order
+#   power    {output related when tables} for each internal_power group, in file order
+# when is "" for a group without one, and each table is {index_1 index_2 values}. Anything
+# missing or unreadable is an error; a cell is never read in part.
+proc apc::read_cell {file cell} {
+    set cells [liberty_cells $file]
+    if {![dict exists $cells $cell]} {
+        return -code error -errorcode {APC TOOL} "apc: $file has no cell $cell"
+    }
+    set body [dict get $cells $cell]
+    try {
+        return [cell_dict $body]
+    } trap {APC TOOL} {message} {
+        return -code error -errorcode {APC TOOL} "apc: $file: $cell: [string range $message 5 end]"
+    }
+}
+
+# The cell groups of a Liberty file's library, {name body ...}, comments taken out.
+proc apc::liberty_cells {file} {
+    if {![file exists $file]} {
+        return -code error -errorcode {APC TOOL} "apc: no Liberty $file"
+    }
+    set f [open $file]
+    set text [regsub -all {/\*.*?\*/} [read $f] ""]
+    close $f
+    set library [group_starts $text {\mlibrary \("?(\w+)"?\)}]
+    if {![llength $library]} {
+        return -code error -errorcode {APC TOOL} "apc: $file has no library group"
+    }
+    try {
+        set body [group_body $text [lindex $library 0]]
+        set cells [dict create]
+        foreach {start name} [group_starts $body {\mcell \("?(\w+)"?\)}] {
+            dict set cells $name [group_body $body $start]
+        }
+    } trap {APC TOOL} {message} {
+        return -code error -errorcode {APC TOOL} "apc: $file: [string range $message 5 end]"
+    }
+    return $cells
+}
+
+# A cell group's body as read_cell returns it.
+proc apc::cell_dict {body} {
+    set attributes [group_attributes $body]
+    if {![dict exists $attributes area]} {
+        return -code error -errorcode {APC TOOL} "apc: no area"
+    }
+    set cell [dict create area [liberty_number area [dict get $attributes area]]]
+    if {[dict exists $attributes cell_leakage_power]} {
+        dict set cell cell_leakage_power [liberty_number cell_leakage_power [dict get $attributes cell_leakage_power]]
+    }
+
+    # Leakage by state
+    set leakage {}
+    foreach {start -} [group_starts $body {(leakage_power) \(\)}] {
+        set group [group_attributes [group_body $body $start]]
+        if {![dict exists $group value]} {
+            return -code error -errorcode {APC TOOL} "apc: a leakage_power group with no value"
+        }
+        set when [expr {[dict exists $group when] ? [dict get $group when] : ""}]
+        lappend leakage [list $when [liberty_number "leakage when \"$when\"" [dict get $group value]]]
+    }
+    dict set cell leakage $leakage
+
+    # Pins, then the timing and power groups of each
+    set pins [dict create]
+    set timing {}
+    set power {}
+    foreach {start pin} [group_starts $body {\mpin \("?(\w+)"?\)}] {
+        set pin_body [group_body $body $start]
+        set group [group_attributes $pin_body]
+        if {[dict exists $group direction] && [dict get $group direction] eq "input"} {
+            set found [dict create direction input]
+            foreach key {capacitance rise_capacitance fall_capacitance} {
+                if {[dict exists $group $key]} {
+                    dict set found $key [liberty_number "$pin $key" [dict get $group $key]]
+                }
+            }
+            dict set pins $pin $found
+        }
+        foreach {kind names} {timing {cell_rise cell_fall rise_transition fall_transition} internal_power {rise_power fall_power}} {
+            foreach {at -} [group_starts $pin_body "($kind) \\(\\)"] {
+                set arc [arc_group $pin $kind [group_body $pin_body $at] $names]
+                if {$kind eq "timing"} {
+                    lappend timing $arc
+                } else {
+                    lappend power [dict remove $arc sense]
+                }
+            }
+        }
+    }
+    dict set cell pins $pins
+    dict set cell timing $timing
+    dict set cell power $power
+    return $cell
+}
+
+# A timing or internal_power group of output pin: {output related when sense tables}. Each
+# table in names must be there.
+proc apc::arc_group {pin kind body names} {
+    set attributes [group_attributes $body]
+    if {![dict exists $attributes related_pin]} {
+        return -code error -errorcode {APC TOOL} "apc: a $kind group of $pin with no related_pin"
+    }
+    set related [dict get $attributes related_pin]
+    set when [expr {[dict exists $attributes when] ? [dict get $attributes when] : ""}]
+    set sense [expr {[dict exists $attributes timing_sense] ? [dict get $attributes timing_sense] : ""}]
+    set label "$kind $related -> $pin[expr {$when eq "" ? "" : " when \"$when\""}]"
+    set tables [dict create]
+    foreach {start name} [group_starts $body {(\w+) \(\w*\)}] {
+        dict set tables $name [table_lists "$label $name" [group_body $body $start]]
+    }
+    foreach name $names {
+        if {![dict exists $tables $name]} {
+            return -code error -errorcode {APC TOOL} "apc: $label has no $name"
+        }
+    }
+    return [dict create output $pin related $related when $when sense $sense tables $tables]
+}
+
+# A table group's body as {index_1 index_2 values}, each a list of numbers.
+proc apc::table_lists {label body} {
+    set parts {}
+    foreach key {index_1 index_2 values} {
+        if {![regexp "\\m$key\\s*\\((\[^)\]*)\\)" $body - text]} {
+            return -code error -errorcode {APC TOOL} "apc: $label has no $key"
+        }
+        if {[string trim [regsub -all {"[^"]*"|[\\,]} $text ""]] ne ""} {
+            return -code error -errorcode {APC TOOL} "apc: $label: cannot read $key ($text)"
+        }
+        set numbers {}
+        foreach {- quoted} [regexp -all -inline {"([^"]*)"} $text] {
+            foreach item [split $quoted ,] {
+                lappend numbers [liberty_number "$label $key" [string trim $item]]
+            }
+        }
+        lappend parts $numbers
+    }
+    lassign $parts index_1 index_2 values
+    if {[llength $values] != [llength $index_1] * [llength $index_2]} {
+        return -code error -errorcode {APC TOOL} \
+            "apc: $label has [llength $values] values for a [llength $index_1] x [llength $index_2] index"
+    }
+    return $parts
+}
+
+proc apc::liberty_number {label value} {
+    if {![string is double -strict $value]} {
+        return -code error -errorcode {APC TOOL} "apc: $label: '$value' is no number"
+    }
+    return $value
+}
+
+# The simple attributes (name : value;) at the top level of a group's body, quotes taken off.
+proc apc::group_attributes {body} {
+    while {[regsub -all {\{[^{}]*\}} $body "" body]} {}
+    set attributes [dict create]
+    foreach {- name value} [regexp -all -inline {(\w+)\s*:\s*([^;]*?)\s*;} $body] {
+        dict set attributes $name [string trim $value \"]
+    }
+    return $attributes
+}
+
 # Where each group matching pattern (which holds one capture, the name) starts in text:
 # {start name ...}, for the groups at the top level of text.
 proc apc::group_starts {text pattern} {
@@ -336,17 +502,16 @@ proc apc::group_starts {text pattern} {
 proc apc::group_body {text start} {
     set open [string first "\{" $text $start]
     set depth 0
-    set length [string length $text]
-    for {set k $open} {$k < $length} {incr k} {
-        set c [string index $text $k]
-        if {$c eq "\{"} {
-            incr depth
-        } elseif {$c eq "\}"} {
-            incr depth -1
-            if {!$depth} {
+    if {$open >= 0} {
+        foreach brace [regexp -all -indices -inline -start $open {[{}]} $text] {
+            set k [lindex $brace 0]
+            if {[string index $text $k] eq "\{"} {
+                incr depth
+            } elseif {![incr depth -1]} {
                 return [string range $text [expr {$open + 1}] [expr {$k - 1}]]
             }
         }
     }
-    return -code error -errorcode {APC TOOL} "apc: a Liberty group does not close"
+    set name [string trim [string range $text $start [expr {$open - 1}]]]
+    return -code error -errorcode {APC TOOL} "apc: the Liberty group '$name' does not close"
 }

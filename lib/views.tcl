@@ -3,24 +3,26 @@
 proc apc::cmd_views {args} {
     set cell [one_cell views $args]
     sources $cell
-    # The Verilog's specify block comes from the typ tables of a cell with arcs.
-    set tables ""
+    # The Verilog's specify block comes from the committed typ Liberty of a cell with arcs.
+    set liberty ""
     if {[llength [arcs [cell $cell]]]} {
-        set tables [path build char $cell typ tables.tcl]
-        if {![file exists $tables]} {
-            refuse "no typ tables of $cell (build/char/$cell/typ/tables.tcl); run tclsh apc.tcl char $cell -corners typ first"
+        set liberty [path views lib [library_name typ].lib]
+        if {![file exists $liberty] || ![dict exists [liberty_cells $liberty] $cell]} {
+            refuse "no typ Liberty of $cell in [relative $liberty]; run make lib"
         }
+        # Read it whole now, so a garbled group stops the run before any tool starts.
+        read_cell $liberty $cell
     }
     set target [path build views $cell]
     set tmp [scratch $target]
     # On an error the run folder stays outside build/ with the logs that the message names.
-    views_into $cell $tmp $tables
+    views_into $cell $tmp $liberty
     publish $tmp $target
     puts "apc views $cell: build/views/$cell/ holds $cell.gds $cell.lef $cell.spice $cell.v"
     return 0
 }
 
-proc apc::views_into {cell folder tables} {
+proc apc::views_into {cell folder liberty} {
     magic gds.tcl $cell $folder [file join $folder gds.log]
     magic lef.tcl $cell $folder [file join $folder lef.log]
     # A LEF whose signal pins the router can't reach is no view (design-review O5).
@@ -41,7 +43,7 @@ proc apc::views_into {cell folder tables} {
         return -code error -errorcode {APC TOOL} "apc: the extracted netlist of $cell has ports {$found}; the cell table has {$ports}"
     }
     set log [file join $folder verilog.log]
-    if {[catch {exec tclsh [path scripts verilog.tcl] $cell $folder {*}[expr {$tables eq "" ? {} : [list $tables]}] > $log 2>@1}]} {
+    if {[catch {exec tclsh [path scripts verilog.tcl] $cell $folder {*}[expr {$liberty eq "" ? {} : [list $liberty]}] > $log 2>@1}]} {
         failed "scripts/verilog.tcl" $log
     }
 }

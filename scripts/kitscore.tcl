@@ -1,6 +1,6 @@
 # char on the kit's sg13g2_inv_1 and sg13g2_buf_4 at typ, beside the kit's typ Liberty: the
 # median and worst relative error of every delay and slew table, a score and not a gate; and the
-# kit cell beside ours (inv_1, buf_4), both by char, at the middle point.
+# kit cell by char beside ours (inv_1, buf_4) from the committed typ Liberty, at the middle point.
 # Usage: tclsh scripts/kitscore.tcl   (after make; writes under build/kitscore/)
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
@@ -13,7 +13,15 @@ set cells {
 }
 set ours_of {sg13g2_inv_1 inv_1 sg13g2_buf_4 buf_4}
 set kit_lib [apc::kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set our_lib [file join $root views lib [apc::library_name typ].lib]
 set corner [apc::corner typ]
+set point [expr {$apc::middle * 7 + $apc::middle}]
+
+# One cell's figures at the middle point: delays in ns, capacitances in pF, leakage in pW.
+proc middle_line {name rise fall rise_capacitance fall_capacitance leakage} {
+    format "%-13s middle point  cell_rise %.1f ps  cell_fall %.1f ps  capacitance %.3f fF  leakage %.1f pW" $name \
+        [expr {$rise * 1e3}] [expr {$fall * 1e3}] [expr {($rise_capacitance + $fall_capacitance) * 500}] $leakage
+}
 
 if {[catch {
     set folder [file join $root build kitscore]
@@ -27,17 +35,19 @@ if {[catch {
         set ours [apc::tables $cell $entry $corner $runs [apc::parse_session [file join $run session.log] $runs]]
         set theirs [apc::read_timing $kit_lib $cell]
 
-        # Like for like: the kit cell and ours, both by char, at the middle point.
-        set mine [apc::read_tables [file join $root build char [dict get $ours_of $cell] typ tables.tcl]]
-        set point [expr {$apc::middle * 7 + $apc::middle}]
-        foreach tables [list $ours $mine] name [list $cell [dict get $ours_of $cell]] {
-            set arc [lindex [dict get $tables arcs] 0]
-            set pin [dict get $arc input]
-            puts [format "%-13s middle point  cell_rise %.1f ps  cell_fall %.1f ps  capacitance %.3f fF  leakage %.1f pW" $name \
-                [expr {[lindex [dict get $arc rise delay] $point] * 1e3}] [expr {[lindex [dict get $arc fall delay] $point] * 1e3}] \
-                [expr {([dict get $tables pins $pin rise] + [dict get $tables pins $pin fall]) * 500}] \
-                [expr {[tcl::mathop::+ {*}[lmap pair [dict get $tables leakage] {lindex $pair 1}]] / [llength [dict get $tables leakage]]}]]
-        }
+        # Like for like at the middle point: the kit cell by char, ours from the committed Liberty.
+        set arc [lindex [dict get $ours arcs] 0]
+        set pin [dict get $arc input]
+        set leakage [lmap pair [dict get $ours leakage] {lindex $pair 1}]
+        puts [middle_line $cell [lindex [dict get $arc rise delay] $point] [lindex [dict get $arc fall delay] $point] \
+            [dict get $ours pins $pin rise] [dict get $ours pins $pin fall] [expr {[tcl::mathop::+ {*}$leakage] / [llength $leakage]}]]
+        set mine [apc::read_cell $our_lib [dict get $ours_of $cell]]
+        set group [lindex [dict get $mine timing] 0]
+        set pin [dict get $group related]
+        puts [middle_line [dict get $ours_of $cell] [lindex [dict get $group tables cell_rise] 2 $point] \
+            [lindex [dict get $group tables cell_fall] 2 $point] [dict get $mine pins $pin rise_capacitance] \
+            [dict get $mine pins $pin fall_capacitance] [dict get $mine cell_leakage_power]]
+
         foreach arc [dict get $ours arcs] {
             set output [dict get $arc output]
             set input [dict get $arc input]

@@ -1,9 +1,9 @@
 # The functional Verilog model of one cell, from the cell table (cells/cells.tcl), with a specify
-# block of the typ tables' delays at their middle point (slew 0.3294 ns, the fourth load).
-# Usage: tclsh scripts/verilog.tcl CELL FOLDER ?TABLES?   writes FOLDER/CELL.v
-# TABLES is char's build/char/CELL/typ/tables.tcl, needed by every cell with an arc.
+# block of the typ Liberty's delays at their middle point (slew 0.3294 ns, the fourth load).
+# Usage: tclsh scripts/verilog.tcl CELL FOLDER ?LIBERTY?   writes FOLDER/CELL.v
+# LIBERTY is the committed views/lib/apc_typ_1p20V_25C.lib, needed by every cell with an arc.
 # Supplies appear only under USE_POWER_PINS, as users of row-cell libraries expect.
-lassign $argv cell folder tables_file
+lassign $argv cell folder liberty
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apc
@@ -13,18 +13,33 @@ if {![dict exists [apc::table] $cell]} {
 }
 set entry [apc::cell $cell]
 set paths {}
-if {[llength [apc::arcs $entry]]} {
-    if {$tables_file eq ""} {
-        puts stderr "verilog.tcl: $cell has arcs, so it needs its typ tables"
+set arcs [apc::arcs $entry]
+if {[llength $arcs]} {
+    if {$liberty eq ""} {
+        puts stderr "verilog.tcl: $cell has arcs, so it needs the typ Liberty"
         exit 2
     }
-    set tables [apc::read_tables $tables_file]
-    set k $apc::middle
-    set point [expr {$k * [llength [dict get $tables loads]] + $k}]
-    foreach arc [dict get $tables arcs] {
-        set rise [apc::number [lindex [dict get $arc rise delay] $point]]
-        set fall [apc::number [lindex [dict get $arc fall delay] $point]]
-        lappend paths "        ([dict get $arc input] => [dict get $arc output]) = ($rise, $fall);"
+    if {[catch {apc::read_cell $liberty $cell} found]} {
+        puts stderr "verilog.tcl: $found"
+        exit 1
+    }
+
+    # The default group of each arc, the one without a when
+    set covered {}
+    foreach group [dict get $found timing] {
+        if {[dict get $group when] ne ""} continue
+        lassign [dict get $group tables cell_rise] - loads rises
+        set point [expr {$apc::middle * [llength $loads] + $apc::middle}]
+        set rise [apc::number [lindex $rises $point]]
+        set fall [apc::number [lindex [dict get $group tables cell_fall] 2 $point]]
+        lappend paths "        ([dict get $group related] => [dict get $group output]) = ($rise, $fall);"
+        lappend covered [list [dict get $group related] [dict get $group output]]
+    }
+    foreach arc $arcs {
+        if {[list [dict get $arc input] [dict get $arc output]] ni $covered} {
+            puts stderr "verilog.tcl: $liberty has no timing group of $cell [dict get $arc input] -> [dict get $arc output] without a when"
+            exit 1
+        }
     }
 }
 set inputs [dict get $entry inputs]

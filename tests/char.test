@@ -177,7 +177,7 @@ test char-14 {xor2_1 at the table's four corners: the default group is the slowe
     exec sh -c {cd "$1" && signoff extract signoff/apc.toml xor2_1 -j 1 --out "$2/signoff" --to "$2"} - $root $netlists
 } -body {
     set entry [apc::cell xor2_1]
-    set tables [apc::read_tables [file join $root build char xor2_1 typ tables.tcl]]
+    set cell [apc::read_cell [file join $root views lib [apc::library_name typ].lib] xor2_1]
     set last [expr {[llength $apc::slews] - 1}]
     set corners [list [list 0 0] [list 0 $last] [list $last 0] [list $last $last]]
     set runs {}
@@ -189,23 +189,39 @@ test char-14 {xor2_1 at the table's four corners: the default group is the slowe
     set measured [apc::search_session xor2_1 $entry [file join $netlists xor2_1.spice] [apc::corner typ] $runs $run]
     set odd {}
     set compared 0
-    foreach arc [dict get $tables arcs] {
+    foreach arc [apc::arcs $entry] {
         set key [dict get $arc input],[dict get $arc output]
+        set groups {}
+        set default {}
+        foreach group [dict get $cell timing] {
+            if {[dict get $group related] ne [dict get $arc input] || [dict get $group output] ne [dict get $arc output]} continue
+            if {[dict get $group when] eq ""} {
+                set default $group
+            } else {
+                lappend groups $group
+            }
+        }
+        # Each group's when names one side state: "!B" is the vector {B 0}, "B" is {B 1}.
+        set vector_of [dict create]
+        foreach vector [dict keys [dict get $measured $key]] {
+            dict set vector_of [apc::when_condition [list $vector]] $vector
+        }
         foreach point $corners {
             lassign $point i j
             set index [expr {$i * [llength $apc::loads] + $j}]
             foreach edge {rise fall} {
                 foreach figure {delay slew} column {0 1} {
+                    set name [dict get {rise,delay cell_rise rise,slew rise_transition fall,delay cell_fall fall,slew fall_transition} $edge,$figure]
                     set values {}
-                    foreach group [dict get $arc groups] {
-                        set vector [lindex [dict get $group when] 0]
+                    foreach group $groups {
+                        set vector [dict get $vector_of [dict get $group when]]
                         set run_value [expr {[lindex [dict get $measured $key $vector $i,$j $edge] $column] * 1e9}]
                         lappend values $run_value
-                        set table [lindex [dict get $group $edge $figure] $index]
+                        set table [lindex [dict get $group tables $name] 2 $index]
                         incr compared
                         if {abs($table / $run_value - 1) > 0.01} { lappend odd "$key $vector $i,$j $edge $figure $table $run_value" }
                     }
-                    set table [lindex [dict get $arc $edge $figure] $index]
+                    set table [lindex [dict get $default tables $name] 2 $index]
                     incr compared
                     if {abs($table / [tcl::mathfunc::max {*}$values] - 1) > 0.01} { lappend odd "$key default $i,$j $edge $figure" }
                 }

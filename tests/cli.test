@@ -58,7 +58,6 @@ test cli-9 {a CDL with no subcircuit of the cell: exit 2} -setup {
 
 test cli-10 {a tool that fails: exit 1, its log named, build/ as it was} -setup {
     set bad [copy_project]
-    with_tables $bad inv_1
     file mkdir [file join $bad build views inv_1]
     set f [open [file join $bad build views inv_1 old] w]; puts $f kept; close $f
     set saved $::env(PDK_ROOT)
@@ -70,19 +69,26 @@ test cli-10 {a tool that fails: exit 1, its log named, build/ as it was} -setup 
         [lsort [glob -tails -directory [file join $bad build] */*/*]]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
-} -result {1 1 1 {char/inv_1/typ views/inv_1/old}}
+} -result {1 1 1 views/inv_1/old}
 
-test cli-11 {views writes the four views of a cell} -setup {
-    with_tables $dir inv_1
-} -body {
+test cli-11 {views writes the four views of a cell} -body {
     lassign [apc_in $dir views inv_1] code out
     list $code [lsort [glob -tails -directory [file join $dir build views inv_1] inv_1.*]]
 } -result {0 {inv_1.gds inv_1.lef inv_1.spice inv_1.v}}
 
-test cli-12 {views of a cell with arcs and no typ tables: exit 2, nothing written} -body {
+test cli-12 {views of a cell with arcs and no typ Liberty in views/lib: exit 2, nothing written} -body {
     set bare [copy_project]
+    file delete [file join $bare views lib [apc::library_name typ].lib]
     list {*}[apc_in $bare views inv_1] [file exists [file join $bare build]]
-} -result {2 {} {apc: no typ tables of inv_1 (build/char/inv_1/typ/tables.tcl); run tclsh apc.tcl char inv_1 -corners typ first} 0}
+} -result [list 2 {} "apc: no typ Liberty of inv_1 in views/lib/[apc::library_name typ].lib; run make lib" 0]
+
+test cli-12b {views of a cell that the typ Liberty has no group of: exit 2, nothing written} -body {
+    set bare [copy_project]
+    set file [file join $bare views lib [apc::library_name typ].lib]
+    set text [string map {"cell (inv_1) \{" "cell (inv_1_old) \{"} [viewFile $file]]
+    set f [open $file w]; puts -nonewline $f $text; close $f
+    list {*}[apc_in $bare views inv_1] [file exists [file join $bare build]]
+} -result [list 2 {} "apc: no typ Liberty of inv_1 in views/lib/[apc::library_name typ].lib; run make lib" 0]
 
 test cli-13 {char takes only typ and slow: any other corner, exit 2, one line naming it, nothing written} -body {
     set bare [copy_project]

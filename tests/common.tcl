@@ -19,14 +19,6 @@ proc copy_project {} {
     return $dir
 }
 
-# Give a copy the typ tables of a cell that this build characterised, which views reads for the
-# Verilog's specify block.
-proc with_tables {dir cell} {
-    set folder [file join $dir build char $cell typ]
-    file mkdir $folder
-    file copy [file join $::root build char $cell typ tables.tcl] $folder
-}
-
 # Run apc.tcl in dir: {exit-code stdout stderr}.
 proc apc_in {dir args} {
     set out [makeFile {} out-[clock microseconds]]

@@ -1,6 +1,6 @@
 # The Liberty writer and reader: functions in Liberty's syntax, the index and table checks, units,
 # pin order, no arc where the function has none, the committed libraries against the cell table
-# and the LEFs, and the Verilog specify block against the typ library.
+# and the LEFs, the Verilog specify block against the typ library, and the reader of one cell.
 source [file join [file dirname [info script]] common.tcl]
 
 proc refusal {script} {
@@ -206,5 +206,97 @@ test liberty-13 {the committed typ Liberty: xor2_1's and xnor2_1's timing groups
         [expr {[timing_groups $kit sg13g2_xnor2_1] eq [timing_groups $ours xnor2_1]}] \
         [llength [timing_groups $ours xor2_1]]
 } -result {1 1 6}
+
+# The reader of one cell: the committed typ library, and the hand-written cases beside it.
+set typ [file join $root views lib [apc::library_name typ].lib]
+set small [file join $root tests cases liberty]
+
+# The headline of each timing group, {output related when sense}, in file order.
+proc headlines {cell} {
+    lmap group [dict get $cell timing] {
+        list [dict get $group output] [dict get $group related] [dict get $group when] [dict get $group sense]
+    }
+}
+
+test liberty-14 {read_cell, the committed inv_1: one timing and one power group, no when, 7 x 7 tables} -body {
+    set cell [apc::read_cell $typ inv_1]
+    set group [lindex [dict get $cell timing] 0]
+    set power [lindex [dict get $cell power] 0]
+    list [dict get $cell area] [headlines $cell] [lsort [dict keys [dict get $group tables]]] \
+        [lmap part [dict get $group tables cell_rise] {llength $part}] \
+        [lindex [dict get $group tables cell_rise] 0] \
+        [llength [dict get $cell power]] [dict get $power related] [dict get $power when] \
+        [lsort [dict keys [dict get $power tables]]] [lmap part [dict get $power tables fall_power] {llength $part}] \
+        [dict keys [dict get $cell pins]] [lsort [dict keys [dict get $cell pins A]]] \
+        [lmap pair [dict get $cell leakage] {lindex $pair 0}]
+} -result {11.2896 {{Y A {} negative_unate}} {cell_fall cell_rise fall_transition rise_transition} {7 7 49} {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074} 1 A {} {fall_power rise_power} {7 7 49} A {capacitance direction fall_capacitance rise_capacitance} {!A A}}
+
+test liberty-15 {read_cell, the committed xor2_1: a group for each side state and a default, capacitances, leakage by state} -body {
+    set cell [apc::read_cell $typ xor2_1]
+    set text [viewFile $typ]
+    set body [apc::group_body $text [string first "cell (xor2_1)" $text]]
+    set wrong {}
+    foreach pin {A B} {
+        if {![regexp [format {pin \(%s\) \{[^\}]*rise_capacitance : ([^;]+);\s*fall_capacitance : ([^;]+);} $pin] $body - rise fall]} {
+            lappend wrong "$pin: no capacitance in the text"
+            continue
+        }
+        if {[dict get $cell pins $pin rise_capacitance] != $rise || [dict get $cell pins $pin fall_capacitance] != $fall} {
+            lappend wrong "$pin capacitance"
+        }
+    }
+    foreach pair [dict get $cell leakage] {
+        lassign $pair when value
+        if {![regexp "when : \"$when\";\\s*value : $value;" $body]} { lappend wrong "leakage $when" }
+    }
+    list [headlines $cell] [lmap group [dict get $cell power] {list [dict get $group related] [dict get $group when]}] \
+        [lmap pair [dict get $cell leakage] {lindex $pair 0}] [dict exists $cell cell_leakage_power] \
+        [dict get $cell pins B direction] $wrong
+} -result {{{X A !B positive_unate} {X A B negative_unate} {X A {} non_unate} {X B !A positive_unate} {X B A negative_unate} {X B {} non_unate}} {{A !B} {A B} {A {}} {B !A} {B A} {B {}}} {!A&!B A&!B !A&B A&B} 1 input {}}
+
+test liberty-16 {read_cell and read_timing agree on the default groups of every cell of both committed libraries} -body {
+    set wrong {}
+    foreach corner {typ slow} {
+        set file [file join $root views lib [apc::library_name $corner].lib]
+        foreach cell [apc::drawn] {
+            if {[dict get [apc::cell $cell] kind] eq "fill"} continue
+            set timing [apc::read_timing $file $cell]
+            set found 0
+            foreach group [dict get [apc::read_cell $file $cell] timing] {
+                if {[dict get $group when] ne ""} continue
+                incr found
+                dict for {name table} [dict get $group tables] {
+                    if {$table ne [dict get $timing [dict get $group output] [dict get $group related] $name]} {
+                        lappend wrong "$corner $cell [dict get $group related] $name"
+                    }
+                }
+            }
+            if {$found != [llength [apc::arcs [apc::cell $cell]]]} { lappend wrong "$corner $cell: $found default groups" }
+        }
+    }
+    set wrong
+} -result {}
+
+test liberty-17 {read_cell, a hand-written inv_1 on a 2 x 2 index: every figure as written} -body {
+    apc::read_cell [file join $small inv_1.lib] inv_1
+} -result {area 11.2896 cell_leakage_power 60 leakage {{!A 40} {A 80}} pins {A {direction input capacitance 0.0035 rise_capacitance 0.004 fall_capacitance 0.003}} timing {{output Y related A when {} sense negative_unate tables {cell_rise {{0.0186 2.5074} {0.001 0.3} {0.02 0.84 0.11 1.92}} rise_transition {{0.0186 2.5074} {0.001 0.3} {0.012 1.2 0.23 1.4}} cell_fall {{0.0186 2.5074} {0.001 0.3} {0.018 0.67 0.15 1.79}} fall_transition {{0.0186 2.5074} {0.001 0.3} {0.009 0.9 0.23 1.17}}}}} power {{output Y related A when {} tables {rise_power {{0.0186 2.5074} {0.001 0.3} {0.004 0.0044 0.0138 0.0059}} fall_power {{0.0186 2.5074} {0.001 0.3} {-0.00054 -0.00018 0.0091 0.0013}}}}}}
+
+# The error and its code, with the case's folder taken off the message.
+proc read_fault {file cell} {
+    if {![catch {apc::read_cell $file $cell} message options]} { return "read, no error" }
+    list [dict get $options -errorcode] [string map [list $::small/ "" $::root/ ""] $message]
+}
+
+test liberty-18 {read_cell: a garbled values count, a non-number, an open group, a missing cell or file, each an error} -body {
+    list [read_fault [file join $small values_count.lib] inv_1] [read_fault [file join $small no_number.lib] inv_1] \
+        [read_fault [file join $small unclosed.lib] inv_1] [read_fault [file join $small inv_1.lib] buf_4] \
+        [read_fault $typ cmp99_1] [read_fault [file join $small no_such.lib] inv_1]
+} -result [list \
+    {{APC TOOL} {apc: values_count.lib: inv_1: timing A -> Y cell_fall has 5 values for a 2 x 2 index}} \
+    {{APC TOOL} {apc: no_number.lib: inv_1: internal_power A -> Y rise_power values: '0.00x59' is no number}} \
+    {{APC TOOL} {apc: unclosed.lib: the Liberty group 'library (small)' does not close}} \
+    {{APC TOOL} {apc: inv_1.lib has no cell buf_4}} \
+    [list {APC TOOL} "apc: views/lib/[apc::library_name typ].lib has no cell cmp99_1"] \
+    {{APC TOOL} {apc: no Liberty no_such.lib}}]
 
 finish

@@ -1,6 +1,7 @@
 # A second simulation of each kind of figure that char reports (delay, slew, pin capacitance,
 # internal energy, leakage): a hand-written ngspice deck of inv_1 at the middle grid point of each
-# corner (tests/cases/inv_1_hand_CORNER.sp), held to char's tables within 5%. Units: ns, pF, pJ, pW.
+# corner (tests/cases/inv_1_hand_CORNER.sp), held to the committed Liberty of that corner
+# (views/lib) within 5%. Units: ns, pF, pJ, pW.
 source [file join [file dirname [info script]] common.tcl]
 
 # A line for each figure where ours and theirs differ by more than share of theirs. With a
@@ -16,6 +17,16 @@ proc apart {figures share {title ""}} {
         }
     }
     return $wrong
+}
+
+# The group of an arc that has no when, among a cell's timing or internal_power groups.
+proc default_group {groups related output} {
+    foreach group $groups {
+        if {[dict get $group related] eq $related && [dict get $group output] eq $output && [dict get $group when] eq ""} {
+            return $group
+        }
+    }
+    return -code error "no group of $related -> $output without a when"
 }
 
 test second-1 {the comparison: just inside and just past 5% in both orders, a factor of 2, swapped edges} -body {
@@ -40,22 +51,24 @@ foreach corner {typ slow} {
         foreach {- name value} [regexp -all -line -inline {^(\w+)\s+=\s+(\S+)} [viewFile [file join $run hand.log]]] {
             if {![dict exists $hand $name]} { dict set hand $name $value }
         }
-        set tables [apc::read_tables [file join $root build char inv_1 $corner tables.tcl]]
-        set vdd [dict get $tables vdd]
-        set arc [lindex [dict get $tables arcs] 0]
+        set cell [apc::read_cell [file join $root views lib [apc::library_name $corner].lib] inv_1]
+        set vdd [dict get [apc::corner $corner] vdd]
+        set timing [default_group [dict get $cell timing] A Y]
+        set power [default_group [dict get $cell power] A Y]
         set point [expr {$apc::middle * 7 + $apc::middle}]
-        set load [lindex [dict get $tables loads] $apc::middle]
+        set load [lindex [dict get $power tables rise_power] 1 $apc::middle]
+        set leakage [dict create {*}[join [dict get $cell leakage]]]
         apart [list \
-            rise_delay [lindex [dict get $arc rise delay] $point] [expr {[dict get $hand rise_delay] * 1e9}] \
-            fall_delay [lindex [dict get $arc fall delay] $point] [expr {[dict get $hand fall_delay] * 1e9}] \
-            rise_slew [lindex [dict get $arc rise slew] $point] [expr {[dict get $hand rise_slew] * 1e9}] \
-            fall_slew [lindex [dict get $arc fall slew] $point] [expr {[dict get $hand fall_slew] * 1e9}] \
-            rise_capacitance [dict get $tables pins A rise] [expr {-[dict get $hand charge_up] / $vdd * 1e12}] \
-            fall_capacitance [dict get $tables pins A fall] [expr {[dict get $hand charge_down] / $vdd * 1e12}] \
-            rise_energy [lindex [dict get $arc rise energy] $point] [expr {([dict get $hand energy_down] - $load * 1e-12 * $vdd * $vdd) * 1e12}] \
-            fall_energy [lindex [dict get $arc fall energy] $point] [expr {[dict get $hand energy_up] * 1e12}] \
-            leakage_low [lindex [dict get $tables leakage] 0 1] [expr {[dict get $hand leakage_low] * 1e12}] \
-            leakage_high [lindex [dict get $tables leakage] 1 1] [expr {[dict get $hand leakage_high] * 1e12}]] 0.05 "inv_1 $corner"
+            rise_delay [lindex [dict get $timing tables cell_rise] 2 $point] [expr {[dict get $hand rise_delay] * 1e9}] \
+            fall_delay [lindex [dict get $timing tables cell_fall] 2 $point] [expr {[dict get $hand fall_delay] * 1e9}] \
+            rise_slew [lindex [dict get $timing tables rise_transition] 2 $point] [expr {[dict get $hand rise_slew] * 1e9}] \
+            fall_slew [lindex [dict get $timing tables fall_transition] 2 $point] [expr {[dict get $hand fall_slew] * 1e9}] \
+            rise_capacitance [dict get $cell pins A rise_capacitance] [expr {-[dict get $hand charge_up] / $vdd * 1e12}] \
+            fall_capacitance [dict get $cell pins A fall_capacitance] [expr {[dict get $hand charge_down] / $vdd * 1e12}] \
+            rise_energy [lindex [dict get $power tables rise_power] 2 $point] [expr {([dict get $hand energy_down] - $load * 1e-12 * $vdd * $vdd) * 1e12}] \
+            fall_energy [lindex [dict get $power tables fall_power] 2 $point] [expr {[dict get $hand energy_up] * 1e12}] \
+            leakage_low [dict get $leakage !A] [expr {[dict get $hand leakage_low] * 1e12}] \
+            leakage_high [dict get $leakage A] [expr {[dict get $hand leakage_high] * 1e12}]] 0.05 "inv_1 $corner"
     } -result {}
 }
 

@@ -43,7 +43,6 @@ test verdicts-2b {parameter values: numbers with a SPICE scale pass, anything el
 test verdicts-3 {a garbled properties line: views and check exit 1 naming the .mag, nothing written} -setup {
     set dir [copy_project]
     plant $dir inv_1_garbled_properties
-    with_tables $dir inv_1
     file delete -force [file join $dir build views]
 } -body {
     lassign [apc_in $dir views inv_1] c1 - e1
@@ -61,7 +60,6 @@ test verdicts-4 {a copy under a folder whose name holds a space: views and check
     foreach part {apc.tcl lib scripts template cells views signoff block Makefile} {
         file copy [file join $root $part] $dir
     }
-    with_tables $dir inv_1
 } -body {
     lassign [apc_in $dir views inv_1] c1
     set lef [viewFile [file join $dir build views inv_1 inv_1.lef]]
@@ -72,7 +70,6 @@ test verdicts-4 {a copy under a folder whose name holds a space: views and check
 test verdicts-5 {Y's label gone from inv_1.mag: views exits 1 naming the LEF's pins, nothing written} -setup {
     set dir [copy_project]
     plant $dir inv_1_lost_label_y
-    with_tables $dir inv_1
 } -body {
     list {*}[apc_in $dir views inv_1] [file exists [file join $dir build views]]
 } -result {1 {} {apc: the LEF of inv_1 has pins {A VDD VSS VNW VPW}; the cell table has {A Y VDD VSS VNW VPW}} 0}

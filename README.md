@@ -16,7 +16,7 @@ of the kit's sg13g2_xor2_1 in the xorunit bench.
     tclsh apc.tcl char CELL -corners {typ slow}
                                      NLDM tables, capacitance, energy, leakage into build/char/CELL/CORNER/
     tclsh apc.tcl views CELL         GDS, LEF, extracted netlist with parasitic capacitance, Verilog
-                                     with a specify block from the typ tables (char first)
+                                     with a specify block from the committed typ Liberty (views/lib)
     tclsh apc.tcl check CELL         the kit's DRC (run_drc.py --no_density), then netgen LVS
     tclsh apc.tcl block              OpenROAD places and routes block/apc_block.v on our rows (taps,
                                      power grid, fill), Magic writes its GDS: build/block/
