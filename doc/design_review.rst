@@ -125,7 +125,7 @@ The findings of the review of the plan's changes after the second landing (R5 to
      - covered by
    * - R5
      - nothing held char's energy to the 1 ps deck
-     - ``tests/step.test`` holds every table point of inv_1 and the middle point and four corners of every buf_4 arc, at typ and slow, to the 1 ps reference deck within 0.5% in delay and slew and within 2% or 0.2 fJ in energy. The sample of ``char -verify`` holds energy to 2% or 0.2 fJ. The stop rule as first planned left 1.7 fJ of buf_4's 18.5 fJ (9%) when its inner node was still charging, so the rule also waits for the supply current less the load's to fall under 1 uA (Results, section Transient step).
+     - ``tests/step.test`` holds every table point of inv_1 and the middle point and four corners of every buf_4 arc, at typ and slow, to the 1 ps reference deck within 0.5% in delay and slew and within 2% or 0.2 fJ in energy. The sample of ``char -verify`` holds energy to 2% or 0.2 fJ. The stop rule as first planned left 1.7 fJ of buf_4's 18.5 fJ (9%) when its inner node was still charging, so the rule also waits for the supply current less the load's to fall under 1 uA (Results, section Characterisation).
    * - R6
      - a faster-start table in a ``when`` group would serve setup too
      - Open: comes with ``command:char:fastest_state``.

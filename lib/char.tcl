@@ -15,18 +15,22 @@ namespace eval apc {
     variable slew_low 0.2
     variable slew_high 0.8
 
-    # Edge start (ns), the settle band (share of vdd), and how far past its first guess of the
-    # stop time a run may go before it counts as unsettled.
+    # Edge start (ns); the band (share of vdd) and supply current under which a run stops, and
+    # how far past its first guess of the stop time it may go before it counts as unsettled.
+    # The band is 0.1%: at 1% the rest of inv_1's output swing, through its capacitance to VDD
+    # and VNW, still moved its small fall energy by 4% (7 aJ of 170 aJ at slow).
     variable edge_ns 0.1
-    variable settle_share 0.01
-    variable settle_limit 16
+    variable stop_share 0.001
     variable quiet_ua 1.0
+    variable settle_limit 16
 
     # Time step. Each input ramp is written as collinear PWL pieces, whose ends are breakpoints,
     # and TMAX is a twentieth of a guess of the output slew, at most 10 ps. The reference deck
-    # (step "reference") keeps the 1 ps step and the stop time that doubles until settled.
+    # (step "reference") keeps the 1 ps step and a stop time that doubles until every output
+    # ends within 1% of vdd.
     variable ramp_pieces 10
     variable step_max_ps 10.0
+    variable reference_share 0.01
     variable reference_tries 5
 }
 
@@ -250,9 +254,10 @@ proc apc::deck {cell entry netlist corner runs {step fast}} {
     variable edge_ns
     variable slew_low
     variable slew_high
-    variable settle_share
+    variable stop_share
     variable settle_limit
     variable quiet_ua
+    variable reference_share
     variable reference_tries
     if {$step ni {fast reference}} {
         return -code error "apc: no deck step '$step'; it is fast or reference"
@@ -264,7 +269,7 @@ proc apc::deck {cell entry netlist corner runs {step fast}} {
     set lines [list "* apc char: $cell at [dict get $corner name], [llength $runs] runs, one session, $step step"]
     lappend lines {*}[model_lines $corner]
     lappend lines ".include [file tail $netlist]" ".temp [dict get $corner temp]" ".option seed=1"
-    set band [expr {$vdd * $settle_share}]
+    set band [expr {$vdd * $stop_share}]
     set params [list vdd=$vdd ramp=1e-11 t0=[expr {$edge_ns * 1e-9}] band=$band quiet=[expr {$quiet_ua * 1e-6}]]
     foreach pin $inputs { lappend params v0_$pin=0 v1_$pin=0 }
     foreach pin $outputs { lappend params cl_$pin=1e-15 final_$pin=0 }
@@ -280,8 +285,8 @@ proc apc::deck {cell entry netlist corner runs {step fast}} {
 
     # The stop rule: done is 1 once the input ramp is over, every output is in its band, and
     # the supply current less what charges the loads has fallen under quiet. Without the last
-    # term buf_4's inner node was still charging when its output had settled (1.7 fJ of 18.5 fJ
-    # at the smallest slew and load).
+    # term buf_4's fall at the smallest slew and load stopped while its inner node was still
+    # charging the output stage's gates, 0.2 fJ short of 18.5 fJ (1.7 fJ with a 1% band).
     set within [lmap pin $outputs {string cat "(abs(v($pin) - final_$pin) < band)"}]
     set loading [join [lmap pin $outputs {string cat "max(i(vload_$pin), 0)"}] " + "]
     lappend lines "bdone done 0 v = {(time > t0 + ramp) && [join $within { && }]\
@@ -333,7 +338,7 @@ proc apc::deck {cell entry netlist corner runs {step fast}} {
             lappend lines "let tstop = $stop" "set settled = 0" "repeat $reference_tries" \
                 "  tran 1e-12 \$&tstop" "  let ok = 1"
             dict for {pin level} [dict get $run finals] {
-                lappend lines "  let ok = ok and (abs(v($pin)\[length(time) - 1\] - [expr {$level * $vdd}]) lt $band)"
+                lappend lines "  let ok = ok and (abs(v($pin)\[length(time) - 1\] - [expr {$level * $vdd}]) lt [expr {$vdd * $reference_share}])"
             }
             lappend lines "  if ok" "    set settled = 1" "    break" "  end" "  destroy all" \
                 "  let tstop = tstop * 2" "end" "let tend = time\[length(time) - 1\]" \

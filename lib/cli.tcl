@@ -13,11 +13,14 @@ namespace eval apc {
     The kit's KLayout DRC (run_drc.py --no_density) on the cell alone, then netgen LVS with
     the kit's setup against cells/CELL/CELL.cdl. Writes build/check/CELL/. Exit 0 clean,
     1 on a violation or a mismatch, 2 on a bad call.} \
-        char {char CELL ?-corners {typ slow}? ?-search?
+        char {char CELL ?-corners {typ slow}? ?-search | -verify?
     NLDM tables (the kit's 7 x 7 index), pin capacitance, internal energy and leakage, one
     ngspice session per corner on the netlist that signoff extract writes. Writes
-    build/char/CELL/CORNER/tables.tcl. -search ranks the side states of each arc and writes
-    cells/CELL/states.tcl, which is committed.} \
+    build/char/CELL/CORNER/tables.tcl and the stamp of its inputs; make lib turns them into
+    views/lib. -search ranks the side states of each arc and writes cells/CELL/states.tcl,
+    which is committed. -verify extracts afresh, holds the committed Liberty to its stamp
+    (views/lib/stamps/) and re-simulates the middle point and two diagonal corners of every
+    timing group, pin capacitance and leakage: build/verify/CELL/CORNER/report.txt.} \
         block {block
     OpenROAD places and routes block/apc_block.v (every drawn row cell) on rows of apc_site,
     with tap_1 as endcap and every 48 um, a power grid that reaches VDD and VSS only through

@@ -27,7 +27,7 @@ test char-2 {a missing log, a garbled line, a failed measure, a run that did not
     "apc: no ngspice log [file join $cases no_such.txt]" \
     "cannot read 'APC tran 2 3.8E-09 1.72342E-10 2.43951E-1O -7.8E-14 -2.1E-21 4.7E-15 0 1.2'" \
     "cannot read 'APC tran 2 3.8E-09  2.43951E-10 -7.8E-14 -2.1E-21 4.7E-15 0 1.2'" \
-    "run 2 did not settle by 60.8 ns" \
+    "run 2 (A fall -> Y, state {}, slew 0.3294 ns, load 0.108 pF) did not settle by 60.8 ns" \
     "no result for run 2 (A fall -> Y, state {}, slew 0.3294 ns, load 0.108 pF); a measure may have failed" \
     "the session did not reach its end"]
 
@@ -93,6 +93,36 @@ test char-9 {the deck loads the corner's own model section, temperature and supp
         [regexp {cornerMOSlv.lib mos_ss\n} $slow] [regexp {\n\.temp 125\n} $slow] [regexp {vdd=1.08 } $slow] \
         [regexp {set num_threads=1} $typ] [regexp {\.option seed=1} $typ] [regexp {xdut A Y VDD VSS VNW VPW inv_1} $typ]
 } -result {1 1 1 1 1 1 1 1 1}
+
+test char-9b {the deck's step: ramps in ten pieces, one stop rule a run, TMAX a twentieth of the slew guess up to 10 ps; the 1 ps reference} -setup {
+    set netlist [makeFile ".subckt inv_1 A Y VDD VSS VNW VPW\n.ends" inv_1.spice]
+    set entry [apc::cell inv_1]
+    set few [lrange [apc::table_runs $entry {}] 0 1]
+} -body {
+    set fast [apc::deck inv_1 $entry $netlist [apc::corner typ] $few]
+    set reference [apc::deck inv_1 $entry $netlist [apc::corner typ] $few reference]
+    regexp -line {^vA A 0 pwl\((.*)\)$} $fast - points
+    list [llength $points] [regexp -all {stop when v\(done\) > 0.5\ntran } $fast] \
+        [regexp {bdone done 0 v = \{\(time > t0 \+ ramp\) && \(abs\(v\(Y\) - final_Y\) < band\)} $fast] \
+        [regexp -all {tran 1e-12 } $reference] [regexp {stop when} $reference] \
+        [lmap load {0.001 0.0359 0.0361 0.3} {format %.4g [expr {[apc::step_max $entry $load] * 1e12}]}] \
+        [format %.4g [expr {[apc::step_max [apc::cell buf_4] 0.1436] * 1e12}]] \
+        [catch {apc::deck inv_1 $entry $netlist [apc::corner typ] $few coarse} message] $message
+} -result {24 2 1 2 0 {1.25 9.975 10 10} 9.975 1 {apc: no deck step 'coarse'; it is fast or reference}}
+
+test char-9c {a run that never meets its stop rule (here cut off before its ramp ends) is an error naming the run} -setup {
+    set run [makeDirectory unsettled]
+    exec sh -c {cd "$1" && signoff extract signoff/apc.toml inv_1 -j 1 --out "$2/signoff" --to "$2"} - $root $run
+    set entry [apc::cell inv_1]
+    set runs [lrange [apc::table_runs $entry {} {{6 0}}] 0 0]
+    set saved $apc::settle_limit
+    set apc::settle_limit 0.1
+} -body {
+    apc::ngspice $run [apc::deck inv_1 $entry [file join $run inv_1.spice] [apc::corner typ] $runs] [file join $run session.log]
+    regsub {^apc: \S+: } [refusal {apc::parse_session [file join $run session.log] $runs}] {}
+} -cleanup {
+    set apc::settle_limit $saved
+} -result {run 1 (A rise -> Y, state {}, slew 2.5074 ns, load 0.001 pF) did not settle by 0.459 ns}
 
 test char-10 {the runs: 49 points a state and input edge, the drive's loads, then every input state's leakage} -body {
     set inv [apc::table_runs [apc::cell inv_1] {}]

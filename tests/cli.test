@@ -96,14 +96,17 @@ test cli-13 {char takes only typ and slow: any other corner, exit 2, one line na
         [file exists [file join $bare build]]
 } -result {2 {} {apc: unknown corner 'fast'; char takes typ and slow} 2 {} {apc: unknown corner 'ff'; char takes typ and slow} 0}
 
-test cli-14 {char: an unknown cell, a cell with no .mag, an unknown option, no cell} -body {
+test cli-14 {char: an unknown cell, a cell with no .mag, an unknown option, no cell, -search with -verify} -body {
     set bare [copy_project]
     list [apc_in $bare char cmp99_1] [apc_in $bare char cmp42_1] [lindex [apc_in $bare char inv_1 -fast] 2] \
-        [lindex [apc_in $bare char] 2] [lindex [apc_in $bare char inv_1 -corners] 2] [file exists [file join $bare build]]
+        [lindex [apc_in $bare char] 2] [lindex [apc_in $bare char inv_1 -corners] 2] \
+        [apc_in $bare char inv_1 -search -verify] [file exists [file join $bare build]]
 } -result [list {2 {} {apc: unknown cell cmp99_1 (not in cells/cells.tcl)}} \
     {2 {} {apc: missing cmp42_1.mag for cmp42_1 (looked for cells/cmp42_1/cmp42_1.mag)}} \
-    {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}?} {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}?} \
-    {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}?} 0]
+    {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}? ?-search | -verify?} \
+    {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}? ?-search | -verify?} \
+    {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}? ?-search | -verify?} \
+    {2 {} {apc: usage: tclsh apc.tcl char CELL ?-corners {typ slow}? ?-search | -verify?}} 0]
 
 test cli-15 {char -search on a cell whose arcs have one state each: exit 2, nothing written} -body {
     set bare [copy_project]

@@ -11,10 +11,13 @@ of the kit's sg13g2_xor2_1 in the xorunit bench.
 
 ## Commands
 
-    make -j                          every view of every drawn cell, both corners' Liberty, the block
-    make test                        the tests, then signoff; what CI runs
+    make -j                          every view of every drawn cell and the block
+    make -j"$(nproc)" lib            characterise every cell at typ and slow: views/lib and its stamps
+    make test                        make verify, the tests, then signoff; what CI runs
+    make -j"$(nproc)" release        every table rebuilt from clean, signoff on signoff/release.toml
     tclsh apc.tcl char CELL -corners {typ slow}
                                      NLDM tables, capacitance, energy, leakage into build/char/CELL/CORNER/
+    tclsh apc.tcl char CELL -verify  the committed Liberty held to its stamp and a re-simulated sample
     tclsh apc.tcl views CELL         GDS, LEF, extracted netlist with parasitic capacitance, Verilog
                                      with a specify block from the committed typ Liberty (views/lib)
     tclsh apc.tcl check CELL         the kit's DRC (run_drc.py --no_density), then netgen LVS
@@ -22,7 +25,7 @@ of the kit's sg13g2_xor2_1 in the xorunit bench.
                                      power grid, fill), Magic writes its GDS: build/block/
     tclsh apc.tcl help               the commands; 'help CMD' for one
     make layouts                     redraw cells/CELL/CELL.mag from cells/CELL/draw.tcl
-    make update-views                copy built LEF, Verilog and Liberty into views/ for a commit
+    make update-views                copy built LEF and Verilog into views/ for a commit
     make kitscore                    char on the kit's inv_1 and buf_4 beside the kit's typ Liberty
     make pictures                    a PNG of each drawn cell in build/pictures/ (KLayout)
     tclsh benches/xorunit/run.tcl CORNER DIR   xor2_1 beside sg13g2_xor2_1 (signoff runs it as a bench)
@@ -46,11 +49,30 @@ path holds a space works.
 
 char simulates the netlist that `signoff extract` writes, one ngspice session per cell and
 corner (typ: mos_tt, 1.20 V, 25 C; slow: mos_ss, 1.08 V, 125 C), on the kit's 7 x 7 index with
-the loads scaled by the cell's drive. scripts/liberty.tcl writes views/lib/apc_typ_1p20V_25C.lib
-and views/lib/apc_slow_1p08V_125C.lib (library `apc`). Every CI run characterises every cell from
-clean, and signoff's [[rebuilt]] holds the committed Liberty to it. An arc with more than one
-side state needs cells/CELL/states.tcl, which `tclsh apc.tcl char CELL -search` writes and which
-is committed. Results (doc/) has the figures and how each is measured.
+the loads scaled by the cell's drive. Each input ramp is written in ten PWL pieces, the time step
+is held under a twentieth of a guess of the output slew (at most 10 ps), and a run stops once the
+ramp is over, every output is within 1% of its final level and the supply current has died down.
+tests/step.test holds this to a 1 ps deck. scripts/liberty.tcl writes the Liberty of each corner
+(library `apc`).
+
+`make -j"$(nproc)" lib` characterises every cell at both corners and writes
+views/lib/apc_typ_1p20V_25C.lib and views/lib/apc_slow_1p08V_125C.lib, which are committed, with
+a stamp of each cell and corner in views/lib/stamps/: the sha256 of the extracted netlist, the
+model section and every file it pulls in, the OSDI files, ngspice's version line, char's
+sources, the cell's states.tcl and the Liberty cell group as char wrote it. Run it after any
+change to a layout, to char or to the kit, and commit views/lib with the stamps.
+
+An everyday CI run does not rebuild the tables, because the compressors' full tables at two
+corners cost more than CI has on two cores. Instead `make verify` runs
+`tclsh apc.tcl char CELL -corners CORNER -verify` on every cell and corner: it extracts afresh,
+recomputes the stamp and fails on any difference, naming the part and `make lib`, then
+re-simulates the middle point and both ends of the diagonal of every timing group, the pin
+capacitance and the leakage, and holds the committed values to 1% or 0.5 ps (energy 2% or
+0.2 fJ). `make release` rebuilds every table from clean and runs signoff on
+signoff/release.toml, which adds [[rebuilt]] over views/lib to the everyday configuration. An
+arc with more than one side state needs cells/CELL/states.tcl, which
+`tclsh apc.tcl char CELL -search` writes and which is committed. Results (doc/) has the figures
+and how each is measured.
 
 ## How to add a cell
 
@@ -68,7 +90,9 @@ is committed. Results (doc/) has the figures and how each is measured.
    equal to the drawn cells.
 6. A cell with more than one side state of one sense on an arc: `tclsh apc.tcl char CELL -search`
    writes cells/CELL/states.tcl, which is committed.
-7. `make -j`, then `make update-views`: views/lef, views/verilog, views/lib and doc/cells.md.
+7. `make -j"$(nproc)" lib` (views/lib and the cell's stamps), then `make -j` and
+   `make update-views` (views/lef, views/verilog and doc/cells.md). tests/step.test gets the
+   cell's middle point and table corners.
 8. A cell with a function goes into block/apc_block.v; `apc.tcl block` refuses a top that leaves
    a drawn cell out.
 9. signoff/pending: drop the row `cell:CELL` and any other row the cell closes; run
@@ -83,7 +107,7 @@ that failed stands on signoff/pending. CI fails on SIGNOFF FAIL and SIGNOFF ERRO
 ## Tools
 
 Magic, netgen, KLayout with the kit's DRC deck, ngspice with OSDI (the kit's PSP model), OpenROAD,
-Icarus Verilog, Tcl 8.6, GNU make, patch, `signoff`, and the IHP SG13G2 kit under PDK_ROOT
+Icarus Verilog, Tcl 8.6, GNU make, patch, sha256sum, `signoff`, and the IHP SG13G2 kit under PDK_ROOT
 (default /opt/pdk). `.ci/run` installs what is
 missing from Debian's packages and fails when a tool is still missing. PYTHON_EXE names a
 Python with the klayout module, for the kit's run_drc.py.
@@ -102,7 +126,10 @@ Python with the klayout module, for the kit's run_drc.py.
     block/                        the block's structural Verilog top
     benches/                      SPICE benches: xorunit, inv1_vs_kit, xorstudy
     views/lef, views/verilog, views/lib   committed views; each names its generator
-    signoff/                      apc.toml, the locked apc.limits.toml, pending
+    views/lib/stamps/             the stamp of each cell and corner (make lib; char -verify reads it)
+    lib/stamp.tcl                 stamps, make lib's commit of views/lib, char -verify
+    signoff/                      apc.toml, release.toml (adds [[rebuilt]] over views/lib), the
+                                  locked apc.limits.toml, pending
     tests/                        tcltest files; cases/ (own inputs), faults/ (planted bugs)
     doc/                          template.md, design_review.rst (the review table), results.md,
                                   ci-budget.md, cells.md (generated: every cell and its state)

@@ -123,8 +123,19 @@ A 3.244 fF too.
 (design review O2) in one ngspice session per cell and corner: cornerMOSlv's mos_tt at 1.20 V and
 25 C, mos_ss at 1.08 V and 125 C, VNW at vdd and VPW at 0. The input is a straight ramp whose
 20-80% time is the table's slew, so the ramp lasts slew / 0.6. Delays are taken at 50%, slews
-from 20% to 80%, as the kit's Liberty does. Each transient stops once every output is within 1%
-of vdd of its final level; it doubles its stop time until then, at most five times.
+from 20% to 80%, as the kit's Liberty does.
+
+The ramp is written as ten collinear PWL pieces, so that every piece end is a breakpoint and the
+edge is resolved, and TMAX is min(g / 20, 10 ps), where g = 20 ps + 5 ns/pF x load / drive is a
+guess of the output slew. A B source is true once the ramp is over, every output is within 1% of
+vdd of its final level, and the current from VDD and VNW, less what charges the loads, is under
+1 uA; `stop when` ends the run there. A run that has not met the rule by 16 times its first
+guess of the stop time is an error that names the run.
+
+The current term is ours. With the band alone, buf_4's fall at the smallest slew and load
+stopped while its inner node was still charging the gates of the output stage, and the energy
+came out 1.7 fJ (9%) under the 1 ps deck's 18.5 fJ. With the term, the largest energy gap over
+every table point of every cell is 0.17 fJ (below).
 
 The other figures are measured like this:
 
@@ -138,6 +149,67 @@ Loads are the kit's index times the cell's drive past the first point, as the ki
 (0.001 to 1.2 pF). Cells with one input have no side state; the side-state search
 (`apc.tcl char CELL -search`) is built and was run on the kit's xor2_1 (test char-13), where it
 keeps both states of each arc.
+
+### Against the 1 ps deck
+
+The reference is the deck that char used up to commit 8e01b96: a single ramp, `tran 1e-12` to a
+stop time that doubles until every output ends in its band. tests/step.test runs both decks on
+every table point of inv_1 and on the middle point and the four corners of every buf_4 arc, at
+both corners, and fails at 0.5% in delay or slew or at 2% and 0.2 fJ in energy. Its printout at
+commit 5936f30, the largest gaps:
+
+| cell | corner | delay | slew | energy |
+|---|---|---|---|---|
+| inv_1 | typ | 0.030% | 0.387% | 0.028 fJ |
+| inv_1 | slow | 0.026% | 0.076% | 0.020 fJ |
+| buf_4 | typ | 0.014% | 0.029% | 0.093 fJ (0.60%) |
+| buf_4 | slow | 0.004% | 0.008% | 0.068 fJ (0.43%) |
+
+inv_1's worst slew is its fastest fall into the smallest load (9.41 ps against 9.37 ps), where
+TMAX is already 1 ps.
+
+Every table of every cell was compared the same way once, outside the repository: the
+build/char tables of commit 8e01b96 (1 ps deck) beside those of commit 5936f30, every point of
+every timing group, both corners. The largest gaps, with each session's count of transients and
+simulated time:
+
+| cell | corner | delay | slew | energy | pin capacitance | simulated, 1 ps deck | simulated, now |
+|---|---|---|---|---|---|---|---|
+| inv_1 | typ | 0.030% | 0.331% | 0.028 fJ | 0.28% | 307.0 ns | 198.0 ns |
+| inv_1 | slow | 0.026% | 0.077% | 0.020 fJ | 0.28% | 307.0 ns | 246.4 ns |
+| buf_4 | typ | 0.050% | 0.188% | 0.120 fJ | 0.04% | 306.8 ns | 195.7 ns |
+| buf_4 | slow | 0.016% | 0.063% | 0.074 fJ | 0.04% | 306.8 ns | 246.0 ns |
+| xor2_1 | typ | 0.258% | 0.076% | 0.167 fJ | 0.22% | 1531.5 ns | 1106.3 ns |
+| xor2_1 | slow | 0.057% | 0.032% | 0.094 fJ | 0.34% | 2038.6 ns | 1487.9 ns |
+| xnor2_1 | typ | 0.171% | 0.078% | 0.128 fJ | 0.26% | 1534.5 ns | 1151.1 ns |
+| xnor2_1 | slow | 0.043% | 0.027% | 0.116 fJ | 0.34% | 2039.4 ns | 1490.4 ns |
+
+xor2_1 at typ agrees with the study that chose the step (Simulation notes, Transient step:
+0.258% in delay, 0.18 fJ in energy). The cost per cell and corner is in CI budget (the document).
+
+### In CI
+
+`make -j"$(nproc)" lib` writes views/lib and a stamp of each cell and corner
+(views/lib/stamps/CELL.CORNER.stamp), one line a part:
+
+| part | the sha256 of |
+|---|---|
+| netlist | the netlist that `signoff extract` writes, less its comment and blank lines |
+| models | cornerMOSlv.lib with the corner's section name, and each file that the section pulls in through .include and .lib (sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib) |
+| osdi | psp103.osdi, which every session loads |
+| ngspice | the version line of `ngspice -v` |
+| char | lib/char.tcl, lib/liberty.tcl, scripts/liberty.tcl, the cell's entry in the cell table and the corner |
+| states | cells/CELL/states.tcl, or nothing |
+| liberty | the cell group in the corner's Liberty, as char wrote it |
+
+`tclsh apc.tcl char CELL -corners CORNER -verify` recomputes every part on a fresh extraction
+and the committed Liberty, then simulates the middle point (3,3) and the two ends of the
+diagonal (0,0) and (6,6) of every state of every arc, both edges, and every leakage state. Each
+timing group's sampled values are the worst over its own states, as in the full tables, and are
+held to the committed ones: delay and slew to 1% or 0.5 ps, energy to 2% or 0.2 fJ, pin
+capacitance and leakage to 1%. inv_1 gives 23 values a corner, xor2_1 117. In `make verify` at
+commit 5936f30 every sampled value equalled the committed one to the Liberty's six digits,
+because both come from the same deck and netlist.
 
 ## Our cells beside the kit's, like for like
 
