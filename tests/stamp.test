@@ -150,7 +150,7 @@ test stamp-8 {design review R9: a kit whose parameter file changed fails -verify
     set ::env(PDK_ROOT) $saved
 } -result {1 1 0}
 
-test stamp-9 {design review R2: one table value edited by hand in a copy of views/lib fails -verify, naming the liberty part} -setup {
+test stamp-9 {design review R2: one table value changed outside make lib, in a copy of views/lib, fails -verify, naming the liberty part} -setup {
     set dir [copy_project]
     exec patch -s -p1 -d $dir < [file join $root tests faults lib_typ_inv_1_cell_rise.patch]
 } -body {

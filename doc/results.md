@@ -153,39 +153,42 @@ keeps both states of each arc.
 ### Against the 1 ps deck
 
 The reference is the deck that char used up to commit 8e01b96: a single ramp, `tran 1e-12` to a
-stop time that doubles until every output ends in its band. tests/step.test runs both decks on
-every table point of inv_1 and on the middle point and the four corners of every buf_4 arc, at
-both corners, and fails at 0.5% in delay or slew or at 2% and 0.2 fJ in energy. Its printout at
-commit 5936f30, the largest gaps:
+stop time that doubles until every output ends within 1% of vdd. tests/step.test runs both
+decks on every table point of inv_1 and on the middle point and the four corners of every buf_4
+arc, at both corners, and fails at 0.5% in delay or slew or at 2% and 0.2 fJ in energy. Its
+printout in both CI runs of commit b2e2cfa, the largest gaps:
 
 | cell | corner | delay | slew | energy |
 |---|---|---|---|---|
-| inv_1 | typ | 0.030% | 0.387% | 0.028 fJ |
-| inv_1 | slow | 0.026% | 0.076% | 0.020 fJ |
-| buf_4 | typ | 0.014% | 0.029% | 0.093 fJ (0.60%) |
-| buf_4 | slow | 0.004% | 0.008% | 0.068 fJ (0.43%) |
+| inv_1 | typ | 0.030% | 0.387% | 0.011 fJ |
+| inv_1 | slow | 0.026% | 0.076% | 0.012 fJ |
+| buf_4 | typ | 0.014% | 0.029% | 0.032 fJ |
+| buf_4 | slow | 0.004% | 0.008% | 0.052 fJ |
 
 inv_1's worst slew is its fastest fall into the smallest load (9.41 ps against 9.37 ps), where
-TMAX is already 1 ps.
+TMAX is 1.25 ps.
 
 Every table of every cell was compared the same way once, outside the repository: the
-build/char tables of commit 8e01b96 (1 ps deck) beside those of commit 5936f30, every point of
-every timing group, both corners. The largest gaps, with each session's count of transients and
-simulated time:
+build/char tables that `make lib` wrote for commit 8e01b96 (1 ps deck) beside those of a
+`tclsh apc.tcl char` run of each cell and corner on the deck of commit b2e2cfa, every point of
+every timing group. The largest gaps, with each session's simulated time:
 
 | cell | corner | delay | slew | energy | pin capacitance | simulated, 1 ps deck | simulated, now |
 |---|---|---|---|---|---|---|---|
-| inv_1 | typ | 0.030% | 0.331% | 0.028 fJ | 0.28% | 307.0 ns | 198.0 ns |
-| inv_1 | slow | 0.026% | 0.077% | 0.020 fJ | 0.28% | 307.0 ns | 246.4 ns |
-| buf_4 | typ | 0.050% | 0.188% | 0.120 fJ | 0.04% | 306.8 ns | 195.7 ns |
-| buf_4 | slow | 0.016% | 0.063% | 0.074 fJ | 0.04% | 306.8 ns | 246.0 ns |
-| xor2_1 | typ | 0.258% | 0.076% | 0.167 fJ | 0.22% | 1531.5 ns | 1106.3 ns |
-| xor2_1 | slow | 0.057% | 0.032% | 0.094 fJ | 0.34% | 2038.6 ns | 1487.9 ns |
-| xnor2_1 | typ | 0.171% | 0.078% | 0.128 fJ | 0.26% | 1534.5 ns | 1151.1 ns |
-| xnor2_1 | slow | 0.043% | 0.027% | 0.116 fJ | 0.34% | 2039.4 ns | 1490.4 ns |
+| inv_1 | typ | 0.030% | 0.331% | 0.011 fJ | 0.02% | 307.0 ns | 228.1 ns |
+| inv_1 | slow | 0.026% | 0.077% | 0.013 fJ | 0.02% | 307.0 ns | 292.7 ns |
+| buf_4 | typ | 0.050% | 0.188% | 0.189 fJ | 0.03% | 306.8 ns | 223.5 ns |
+| buf_4 | slow | 0.016% | 0.063% | 0.107 fJ | 0.01% | 306.8 ns | 290.0 ns |
+| xor2_1 | typ | 0.258% | 0.076% | 0.113 fJ | 0.10% | 1531.5 ns | 1349.8 ns |
+| xor2_1 | slow | 0.057% | 0.032% | 0.061 fJ | 0.15% | 2038.6 ns | 1873.2 ns |
+| xnor2_1 | typ | 0.171% | 0.078% | 0.103 fJ | 0.16% | 1534.5 ns | 1382.4 ns |
+| xnor2_1 | slow | 0.043% | 0.027% | 0.084 fJ | 0.15% | 2039.4 ns | 1876.3 ns |
 
 xor2_1 at typ agrees with the study that chose the step (Simulation notes, Transient step:
-0.258% in delay, 0.18 fJ in energy). The cost per cell and corner is in CI budget (the document).
+0.258% in delay). buf_4's largest energy gap, 0.189 fJ of 15.3 fJ at slew 0.0966 ns and 1.2 pF,
+is char's own: a 1 ps deck run on to 0.001% of vdd gives 15.28 fJ there, against the reference's
+15.27 fJ and char's 15.46 fJ. Fewer ns are simulated, but each ns costs less still; the time of a
+session is in CI budget (the document).
 
 ### In CI
 
@@ -207,9 +210,9 @@ and the committed Liberty, then simulates the middle point (3,3) and the two end
 diagonal (0,0) and (6,6) of every state of every arc, both edges, and every leakage state. Each
 timing group's sampled values are the worst over its own states, as in the full tables, and are
 held to the committed ones: delay and slew to 1% or 0.5 ps, energy to 2% or 0.2 fJ, pin
-capacitance and leakage to 1%. inv_1 gives 23 values a corner, xor2_1 117. In `make verify` at
-commit 5936f30 every sampled value equalled the committed one to the Liberty's six digits,
-because both come from the same deck and netlist.
+capacitance and leakage to 1%. inv_1 gives 23 values a corner, xor2_1 117. In `make verify` in
+the CI runs of commit b2e2cfa every sampled value equalled the committed one to the Liberty's six
+digits, because both come from the same deck and netlist.
 
 ## Our cells beside the kit's, like for like
 
