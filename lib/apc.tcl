@@ -29,6 +29,17 @@ proc apc::failed {tool log {reason ""}} {
     return -code error -errorcode {APC TOOL} "$head; see $log\n$tail"
 }
 
+# A file's whole text; a missing file is an error that says what it is ("no LEF FILE").
+proc apc::read_text {file {what file}} {
+    if {![file exists $file]} {
+        return -code error -errorcode {APC TOOL} "apc: no $what $file"
+    }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 proc apc::path {args} {
     variable root
     return [file join $root {*}$args]

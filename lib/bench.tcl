@@ -105,12 +105,7 @@ proc apc::xorunit_deck {header netlists vdd} {
 # line, a garbled line or a missing field (a failed measure leaves its field out), a delay that is
 # not positive, or no end line is an error, never a zero.
 proc apc::xorunit_parse {log} {
-    if {![file exists $log]} {
-        return -code error -errorcode {APC TOOL} "apc: no ngspice log $log"
-    }
-    set f [open $log]
-    set text [read $f]
-    close $f
+    set text [read_text $log {ngspice log}]
     set count [llength [xor_transitions]]
     set found [dict create]
     foreach line [regexp -all -inline -line {^APC xor .*$} $text] {

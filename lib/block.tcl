@@ -54,12 +54,7 @@ proc apc::block_missing {verilog} {
 # the OpenROAD log (one a routing iteration). A log with no such line, or a count that is no
 # whole number, is an error, never a zero.
 proc apc::route_violations {log} {
-    if {![file exists $log]} {
-        return -code error -errorcode {APC TOOL} "apc: no OpenROAD log $log"
-    }
-    set f [open $log]
-    set text [read $f]
-    close $f
+    set text [read_text $log {OpenROAD log}]
     set lines [regexp -all -inline -line {Number of violations\s*=.*$} $text]
     if {![llength $lines]} {
         return -code error -errorcode {APC TOOL} "apc: $log has no 'Number of violations' line of the detailed router"

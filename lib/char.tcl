@@ -233,12 +233,7 @@ proc apc::model_lines {corner} {
 # The ports of a netlist's subcircuit, in order (continuation lines joined, parameters left out),
 # or an error.
 proc apc::netlist_ports {file cell} {
-    if {![file exists $file]} {
-        return -code error -errorcode {APC TOOL} "apc: no netlist $file"
-    }
-    set f [open $file]
-    set text [read $f]
-    close $f
+    set text [read_text $file netlist]
     regsub -all {\n\+} $text { } text
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M(.*)\$" $text - rest]} {
         return -code error -errorcode {APC TOOL} "apc: $file has no .subckt $cell"
@@ -387,12 +382,7 @@ proc apc::step_max {entry load} {
 # log, a run with no line, a line that is garbled or has a field missing (a failed measure prints
 # nothing in its place), a run that did not settle, or a missing end line is an error, never a zero.
 proc apc::parse_session {log runs} {
-    if {![file exists $log]} {
-        return -code error -errorcode {APC TOOL} "apc: no ngspice log $log"
-    }
-    set f [open $log]
-    set text [read $f]
-    close $f
+    set text [read_text $log {ngspice log}]
     set counts {op 1 settle 2 tran 8 end 0}
     set found [dict create]
     foreach line [split $text \n] {
@@ -788,9 +778,7 @@ proc apc::states_of {cell} {
 
 # One variable that a generated Tcl file sets, read in a safe interpreter.
 proc apc::read_variable {file name} {
-    set f [open $file]
-    set text [read $f]
-    close $f
+    set text [read_text $file]
     set reader [interp create -safe]
     try {
         $reader eval $text

@@ -6,12 +6,7 @@ source [file join $::apc::root template template.tcl]
 
 # A LEF macro's SIZE: {width height} in um, or an error for a missing file or a LEF with none.
 proc apc::lef_size {file} {
-    if {![file exists $file]} {
-        return -code error -errorcode {APC TOOL} "apc: no LEF $file"
-    }
-    set f [open $file]
-    set text [read $f]
-    close $f
+    set text [read_text $file LEF]
     if {![regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;} $text - width height]} {
         return -code error -errorcode {APC TOOL} "apc: $file has no SIZE"
     }
@@ -21,12 +16,7 @@ proc apc::lef_size {file} {
 # {pin {use USE direction DIR shapes {{layer x1 y1 x2 y2} ...}} ...} of one MACRO, or an error
 # for a file that is missing or garbled.
 proc apc::read_lef {file macro} {
-    if {![file exists $file]} {
-        return -code error -errorcode {APC TOOL} "apc: no LEF $file"
-    }
-    set f [open $file]
-    set text [read $f]
-    close $f
+    set text [read_text $file LEF]
     if {![regexp "MACRO $macro\\s(.*?\\s)END $macro\\s" $text - body]} {
         return -code error -errorcode {APC TOOL} "apc: $file has no whole MACRO $macro"
     }

@@ -276,43 +276,13 @@ proc apc::liberty_library {corner_name cells_text} {
 # for cell_rise, cell_fall, rise_transition and fall_transition of the first timing group that
 # has no when. A missing file, cell or table is an error.
 proc apc::read_timing {file cell} {
-    if {![file exists $file]} {
-        return -code error -errorcode {APC TOOL} "apc: no Liberty $file"
-    }
-    set f [open $file]
-    set text [read $f]
-    close $f
-    set start [string first "cell ($cell)" $text]
-    if {$start < 0} {
-        set start [string first "cell (\"$cell\")" $text]
-    }
-    if {$start < 0} {
-        return -code error -errorcode {APC TOOL} "apc: $file has no cell $cell"
-    }
-    set body [group_body $text $start]
     set result [dict create]
-    foreach {pin_start pin_name} [group_starts $body {pin \("?(\w+)"?\)}] {
-        set pin_body [group_body $body $pin_start]
-        foreach {timing_start -} [group_starts $pin_body {(timing) \(\)}] {
-            set timing [group_body $pin_body $timing_start]
-            if {[regexp {\mwhen\s*:} $timing] || ![regexp {related_pin\s*:\s*"?(\w+)"?} $timing - related]} continue
-            if {[dict exists $result $pin_name $related]} continue
-            foreach group {cell_rise cell_fall rise_transition fall_transition} {
-                set at [string first "$group (" $timing]
-                if {$at < 0} {
-                    return -code error -errorcode {APC TOOL} "apc: $file: $cell/$pin_name from $related has no $group"
-                }
-                set table [group_body $timing $at]
-                set parts {}
-                foreach key {index_1 index_2 values} {
-                    if {![regexp "$key\\s*\\((\[^)\]*)\\)" $table - numbers]} {
-                        return -code error -errorcode {APC TOOL} "apc: $file: $cell/$pin_name $group has no $key"
-                    }
-                    set list [regexp -all -inline {[-+]?[\d.]+(?:[eE][-+]?\d+)?} [string map {\\ " "} $numbers]]
-                    lappend parts $list
-                }
-                dict set result $pin_name $related $group $parts
-            }
+    foreach group [dict get [read_cell $file $cell] timing] {
+        set output [dict get $group output]
+        set related [dict get $group related]
+        if {[dict get $group when] ne "" || [dict exists $result $output $related]} continue
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            dict set result $output $related $name [dict get $group tables $name]
         }
     }
     return $result
@@ -326,11 +296,7 @@ proc apc::read_timing {file cell} {
 # when is "" for a group without one, and each table is {index_1 index_2 values}. Anything
 # missing or unreadable is an error; a cell is never read in part.
 proc apc::read_cell {file cell} {
-    set cells [liberty_cells $file]
-    if {![dict exists $cells $cell]} {
-        return -code error -errorcode {APC TOOL} "apc: $file has no cell $cell"
-    }
-    set body [dict get $cells $cell]
+    set body [cell_body $file $cell]
     try {
         return [cell_dict $body]
     } trap {APC TOOL} {message} {
@@ -338,28 +304,25 @@ proc apc::read_cell {file cell} {
     }
 }
 
-# The cell groups of a Liberty file's library, {name body ...}, comments taken out.
-proc apc::liberty_cells {file} {
-    if {![file exists $file]} {
-        return -code error -errorcode {APC TOOL} "apc: no Liberty $file"
-    }
-    set f [open $file]
-    set text [regsub -all {/\*.*?\*/} [read $f] ""]
-    close $f
-    set library [group_starts $text {\mlibrary \("?(\w+)"?\)}]
-    if {![llength $library]} {
+# The body of a cell's group in a Liberty file, comments taken out. The library group must
+# close; the cell's name may be quoted, as in the kit's files.
+proc apc::cell_body {file cell} {
+    set text [regsub -all {/\*.*?\*/} [read_text $file Liberty] ""]
+    if {![regexp -indices {\mlibrary \("?\w+"?\)\s*\{} $text at]} {
         return -code error -errorcode {APC TOOL} "apc: $file has no library group"
     }
     try {
-        set body [group_body $text [lindex $library 0]]
-        set cells [dict create]
-        foreach {start name} [group_starts $body {\mcell \("?(\w+)"?\)}] {
-            dict set cells $name [group_body $body $start]
+        set library [group_body $text [lindex $at 0]]
+        if {![regexp -indices "\\mcell \\(\"?$cell\"?\\)\\s*\\\{" $library at]} {
+            return -code error -errorcode {APC TOOL} "apc: $file has no cell $cell"
         }
+        return [group_body $library [lindex $at 0]]
     } trap {APC TOOL} {message} {
+        if {[string match "apc: $file *" $message]} {
+            return -code error -errorcode {APC TOOL} $message
+        }
         return -code error -errorcode {APC TOOL} "apc: $file: [string range $message 5 end]"
     }
-    return $cells
 }
 
 # A cell group's body as read_cell returns it.
@@ -404,6 +367,7 @@ proc apc::cell_dict {body} {
         foreach {kind names} {timing {cell_rise cell_fall rise_transition fall_transition} internal_power {rise_power fall_power}} {
             foreach {at -} [group_starts $pin_body "($kind) \\(\\)"] {
                 set arc [arc_group $pin $kind [group_body $pin_body $at] $names]
+                if {$arc eq ""} continue
                 if {$kind eq "timing"} {
                     lappend timing $arc
                 } else {
@@ -419,9 +383,13 @@ proc apc::cell_dict {body} {
 }
 
 # A timing or internal_power group of output pin: {output related when sense tables}. Each
-# table in names must be there.
+# table in names must be there. An internal_power group with no related_pin is an input pin's
+# own power, as the kit writes it, and no arc: it gives "".
 proc apc::arc_group {pin kind body names} {
     set attributes [group_attributes $body]
+    if {$kind eq "internal_power" && ![dict exists $attributes related_pin]} {
+        return ""
+    }
     if {![dict exists $attributes related_pin]} {
         return -code error -errorcode {APC TOOL} "apc: a $kind group of $pin with no related_pin"
     }

@@ -5,12 +5,7 @@
 # {net farads ...}: each capacitor's value counted once on each of its two nets, ground-like
 # nodes (0, gnd) aside. A C card whose value can't be read is an error, never a zero.
 proc apc::net_capacitance {file} {
-    if {![file exists $file]} {
-        return -code error -errorcode {APC TOOL} "apc: no netlist $file"
-    }
-    set f [open $file]
-    set text [read $f]
-    close $f
+    set text [read_text $file netlist]
     set totals [dict create]
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*C\S*\s} $line]} continue

@@ -32,16 +32,6 @@ proc apc::file_sha256 {file} {
     lindex [exec sha256sum $file] 0
 }
 
-proc apc::read_text {file} {
-    if {![file exists $file]} {
-        return -code error -errorcode {APC TOOL} "apc: no file $file"
-    }
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # A netlist without its comment and blank lines, which hold the extractor's name, dates and
 # paths, so that two extractions of one layout hash alike.
 proc apc::netlist_sha256 {file} {
@@ -147,18 +137,8 @@ proc apc::input_stamp {cell corner netlist} {
     return $parts
 }
 
-# The text of a cell's group in a Liberty file, braces included.
-proc apc::cell_group_text {file cell} {
-    set text [read_text $file]
-    set start [string first "cell ($cell) \{" $text]
-    if {$start < 0} {
-        return -code error -errorcode {APC TOOL} "apc: $file has no cell $cell"
-    }
-    return "cell ($cell) \{[group_body $text $start]\}"
-}
-
 proc apc::liberty_stamp {file cell} {
-    list [sha256 [cell_group_text $file $cell]] "cell group in [file tail $file]"
+    list [sha256 [cell_body $file $cell]] "cell group in [file tail $file]"
 }
 
 proc apc::stamp_file {cell corner_name} {

@@ -7,7 +7,7 @@ proc apc::cmd_views {args} {
     set liberty ""
     if {[llength [arcs [cell $cell]]]} {
         set liberty [path views lib [library_name typ].lib]
-        if {![file exists $liberty] || ![dict exists [liberty_cells $liberty] $cell]} {
+        if {![file exists $liberty] || ([catch {cell_body $liberty $cell} message] && [string match "* has no cell $cell" $message])} {
             refuse "no typ Liberty of $cell in [relative $liberty]; run make lib"
         }
         # Read it whole now, so a garbled group stops the run before any tool starts.

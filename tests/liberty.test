@@ -281,6 +281,13 @@ test liberty-17 {read_cell, a hand-written inv_1 on a 2 x 2 index: every figure 
     apc::read_cell [file join $small inv_1.lib] inv_1
 } -result {area 11.2896 cell_leakage_power 60 leakage {{!A 40} {A 80}} pins {A {direction input capacitance 0.0035 rise_capacitance 0.004 fall_capacitance 0.003}} timing {{output Y related A when {} sense negative_unate tables {cell_rise {{0.0186 2.5074} {0.001 0.3} {0.02 0.84 0.11 1.92}} rise_transition {{0.0186 2.5074} {0.001 0.3} {0.012 1.2 0.23 1.4}} cell_fall {{0.0186 2.5074} {0.001 0.3} {0.018 0.67 0.15 1.79}} fall_transition {{0.0186 2.5074} {0.001 0.3} {0.009 0.9 0.23 1.17}}}}} power {{output Y related A when {} tables {rise_power {{0.0186 2.5074} {0.001 0.3} {0.004 0.0044 0.0138 0.0059}} fall_power {{0.0186 2.5074} {0.001 0.3} {-0.00054 -0.00018 0.0091 0.0013}}}}}}
 
+test liberty-19 {read_timing on the kit's sg13g2_mux2_1: the input pins' own internal_power (no related_pin, three of eight groups) is no arc} -body {
+    set kit [apc::kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set timing [apc::read_timing $kit sg13g2_mux2_1]
+    list [dict keys $timing] [lsort [dict keys [dict get $timing X]]] [lsort [dict keys [dict get $timing X S]]] \
+        [llength [dict get [apc::read_cell $kit sg13g2_mux2_1] power]]
+} -result {X {A0 A1 S} {cell_fall cell_rise fall_transition rise_transition} 5}
+
 # The error and its code, with the case's folder taken off the message.
 proc read_fault {file cell} {
     if {![catch {apc::read_cell $file $cell} message options]} { return "read, no error" }
