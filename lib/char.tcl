@@ -219,6 +219,62 @@ proc apc::slowest_states {measured} {
     return [lmap state [dict keys $measured] {expr {$state in $kept ? $state : [continue]}}]
 }
 
+# How far apart the states of one arc and sense lie: {point {edge {delay {fastest slowest}
+# slew {fastest slowest}}}}, from measured as slowest_states takes it. Every state must have
+# each point and edge of the first, with numbers.
+proc apc::state_spread {measured} {
+    if {![dict size $measured]} {
+        return -code error "apc: no states to spread"
+    }
+    set spread [dict create]
+    set first [lindex [dict values $measured] 0]
+    dict for {point edges} $first {
+        dict for {edge -} $edges {
+            foreach figure {delay slew} k {0 1} {
+                set values {}
+                dict for {state figures} $measured {
+                    if {![dict exists $figures $point $edge]} {
+                        return -code error "apc: state {$state} has no $edge at $point"
+                    }
+                    set value [lindex [dict get $figures $point $edge] $k]
+                    if {![string is double -strict $value]} {
+                        return -code error "apc: state {$state} has no $figure for $edge at $point: '$value'"
+                    }
+                    lappend values $value
+                }
+                dict set spread $point $edge $figure [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+            }
+        }
+    }
+    return $spread
+}
+
+# The spread of every searched arc, sense and output edge as a Markdown table, one cell a point:
+# the slowest against the fastest state in percent of the slowest, and in ps (figures in s).
+proc apc::spread_table {rows} {
+    variable slews
+    set last [expr {[llength $slews] - 1}]
+    set points [list middle 0,0 0,$last $last,0 $last,$last]
+    set lines [list "| arc | sense | edge | figure | states | [join $points { | }] |"]
+    lappend lines "|[string repeat ---| [expr {[llength $points] + 5}]]"
+    foreach row $rows {
+        lassign $row key sense count spread
+        lassign [split $key ,] input output
+        foreach edge {rise fall} {
+            if {![dict exists $spread middle $edge]} continue
+            foreach figure {delay slew} {
+                set cells {}
+                foreach point $points {
+                    lassign [dict get $spread $point $edge $figure] fast slow
+                    lappend cells [format "%.1f%% (%.1f ps)" [expr {100.0 * ($slow - $fast) / $slow}] [expr {($slow - $fast) * 1e12}]]
+                }
+                lappend lines "| $input -> $output | $sense | $edge | $figure | $count | [join $cells { | }] |"
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
 # --- the session: deck, run and parse ---
 
 # ngspice's model section for a corner: cornerMOSlv's mos_tt, mos_ss, ...
@@ -901,6 +957,26 @@ proc apc::search_states {cell entry netlist folder} {
         }
     }
     set confirmed [search_session $cell $entry $netlist $corner $runs [file join $folder confirm]]
+
+    # How far apart the states lie, for sizing the conditional groups. At the corners only the
+    # three slowest of a sense were run.
+    set rows {}
+    foreach arc $wide {
+        set key [dict get $arc input],[dict get $arc output]
+        dict for {sense group} [sense_groups $arc] {
+            set vectors [lmap state $group {lindex $state 0}]
+            set both [dict create]
+            dict for {vector points} [dict get $confirmed $key] {
+                if {$vector in $vectors} {
+                    dict set both $vector [dict merge [dict get $ranked $key $vector] $points]
+                }
+            }
+            lappend rows [list $key $sense [dict size $both] [state_spread $both]]
+        }
+    }
+    set f [open [file join $folder spread.md] w]
+    puts -nonewline $f [spread_table $rows]
+    close $f
 
     # Keep, for each sense, the slowest at the middle point among its states, and at each corner
     # among its three.

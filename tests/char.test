@@ -45,6 +45,31 @@ test char-4 {the kept states: each that is slowest at some point, by delay or sl
         [apc::slowest_states [list {B 0} $one {B 1} $one]] [apc::slowest_states [list {B 0} $one]]
 } -result {{{B 0} {B 1}} {{B 1} {B 0}} {{B 1}} {{B 1}} {{B 0}} {{B 0}}}
 
+test char-4b {the spread of states: fastest and slowest per point, edge and figure, in both orders} -body {
+    set one {middle {rise {0.30 0.20} fall {0.25 0.21}} 0,0 {rise {0.02 0.01} fall {0.02 0.01}}}
+    set two {middle {rise {0.31 0.19} fall {0.24 0.20}} 0,0 {rise {0.01 0.01} fall {0.01 0.009}}}
+    set ab [apc::state_spread [list {B 0} $one {B 1} $two]]
+    set ba [apc::state_spread [list {B 1} $two {B 0} $one]]
+    list [expr {$ab eq $ba}] [dict get $ab middle rise delay] [dict get $ab middle rise slew] \
+        [dict get $ab 0,0 fall slew] [dict get [apc::state_spread [list {B 0} $one]] middle fall delay]
+} -result {1 {0.30 0.31} {0.19 0.20} {0.009 0.01} {0.25 0.25}}
+
+test char-4c {a spread refuses a missing point, a garbled figure and no states} -body {
+    set one {middle {rise {0.30 0.20}} 0,0 {rise {0.02 0.01}}}
+    list [refusal {apc::state_spread [list {B 0} $one {B 1} {middle {rise {0.31 0.19}}}]}] \
+        [refusal {apc::state_spread [list {B 0} $one {B 1} {middle {rise {0.31 x}} 0,0 {rise {0.02 0.01}}}]}] \
+        [refusal {apc::state_spread {}}]
+} -result {{apc: state {B 1} has no rise at 0,0} {apc: state {B 1} has no slew for rise at middle: 'x'} {apc: no states to spread}}
+
+test char-4d {the spread table: percent of the slowest and ps, a row per edge and figure} -body {
+    set spread [dict create]
+    foreach point {middle 0,0 0,6 6,0 6,6} {
+        dict set spread $point rise delay {90e-12 100e-12}
+        dict set spread $point rise slew {50e-12 50e-12}
+    }
+    lrange [split [apc::spread_table [list [list A,S positive 2 $spread]]] \n] 2 3
+} -result {{| A -> S | positive | rise | delay | 2 | 10.0% (10.0 ps) | 10.0% (10.0 ps) | 10.0% (10.0 ps) | 10.0% (10.0 ps) | 10.0% (10.0 ps) |} {| A -> S | positive | rise | slew | 2 | 0.0% (0.0 ps) | 0.0% (0.0 ps) | 0.0% (0.0 ps) | 0.0% (0.0 ps) | 0.0% (0.0 ps) |}}
+
 test char-5 {arcs, senses and side states come from the function} -body {
     set found {}
     foreach cell {inv_1 buf_4 tiehi xor2_1 fa_1} {
