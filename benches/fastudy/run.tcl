@@ -225,8 +225,8 @@ proc deck {cell entry netlist corner_name corner} {
 
 # --- one session ---
 
-# {id {energy charge delays {output delay ...} glitches {output text ...}} ...}, after checking
-# that every run ended at the right levels
+# {id {energy charge delays {output delay ...} excursions {output volts ...} glitches
+# {output text ...}} ...}, after checking that every run ended at the right levels
 proc simulate {cell entry netlist corner_name corner} {
     global build glitch_band settle_band
     set folder [file join $build $corner_name $cell]
@@ -263,6 +263,7 @@ proc simulate {cell entry netlist corner_name corner} {
         }
 
         set delays {}
+        set excursions {}
         set glitches {}
         dict for {output pair} [expected $entry $toggle] {
             lassign $pair before after
@@ -283,14 +284,17 @@ proc simulate {cell entry netlist corner_name corner} {
                 dict set delays $output $delay
                 if {$crossings > 1} { dict set glitches $output "crosses $crossings times" }
             } else {
-                set swing [expr {$after ? $vdd - $bottom : $top}]
-                if {$swing > $glitch_band * $vdd} {
-                    dict set glitches $output [format "%s by %.0f mV" [expr {$after ? "dips" : "rises"}] [expr {$swing * 1e3}]]
+                set level [expr {$after * $vdd}]
+                set excursion [expr {max($top - $level, $level - $bottom)}]
+                dict set excursions $output $excursion
+                if {$excursion > $glitch_band * $vdd} {
+                    dict set glitches $output [format "leaves its level by %.0f mV" [expr {$excursion * 1e3}]]
                 }
             }
         }
         set energy [expr {-($supply + $well) * $vdd}]
-        dict set results $id [dict create energy $energy charge [expr {abs($charge) / $vdd}] delays $delays glitches $glitches]
+        dict set results $id [dict create energy $energy charge [expr {abs($charge) / $vdd}] delays $delays \
+            excursions $excursions glitches $glitches]
     }
     if {!$ended || [dict size $results] != [llength $toggles]} {
         error "$cell at $corner_name: the session did not finish, see $log"
@@ -300,12 +304,26 @@ proc simulate {cell entry netlist corner_name corner} {
 
 # --- figures of one session ---
 
-proc worst_delay {results output} {
-    set delays {}
-    dict for {id result} $results {
-        if {[dict exists $result delays $output]} { lappend delays [dict get $result delays $output] }
+# {delay name} of the slowest toggle of an output
+proc worst {entry results output} {
+    set found {0 -}
+    foreach toggle [toggles $entry] {id result} $results {
+        if {[dict exists $result delays $output] && [dict get $result delays $output] > [lindex $found 0]} {
+            set found [list [dict get $result delays $output] [lindex $toggle 3]]
+        }
     }
-    return [tcl::mathfunc::max {*}$delays]
+    return $found
+}
+
+# {volts output name} of the largest excursion of an output that holds
+proc largest_excursion {entry results} {
+    set found {0 - -}
+    foreach toggle [toggles $entry] {id result} $results {
+        dict for {output volts} [dict get $result excursions] {
+            if {$volts > [lindex $found 0]} { set found [list $volts $output [lindex $toggle 3]] }
+        }
+    }
+    return $found
 }
 
 # the largest input capacitance over the pin's toggles (F)
@@ -388,7 +406,7 @@ if {[catch {
         set about [dict get $cells $cell]
         set figures {}
         dict for {name corner} $corners {
-            set worst [worst_delay [dict get $table $cell $name] X]
+            set worst [lindex [worst $xor [dict get $table $cell $name] X] 0]
             dict set units [dict get $about kind] $name $worst
             lappend figures [format %.1f [expr {$worst * 1e12}]]
         }
@@ -411,7 +429,7 @@ if {[catch {
             set figures [list $cell [dict get $about kind] [dict get $about devices] [dict get $about sites]]
             set met 1
             foreach output {S CO} {
-                set worst [worst_delay $results $output]
+                set worst [lindex [worst $adder $results $output] 0]
                 set ratio [expr {$worst / [dict get $units [dict get $about kind] $name]}]
                 if {$ratio > [dict get $aims $output]} { set met 0 }
                 lappend figures [format %.1f [expr {$worst * 1e12}]] [format %.2f $ratio]
@@ -430,6 +448,17 @@ if {[catch {
                 lappend figures [join $loads {, }] [format "%.1f, %.1f" $mean [tcl::mathfunc::max {*}$energies]]
             }
             lappend out [row $figures]
+        }
+    }
+
+    lappend out "" "The slowest toggles, and the largest excursion of an output that holds:" ""
+    lappend out [row {cell corner {slowest S} {slowest CO} {largest excursion}}] [row [lrepeat 5 ---]]
+    dict for {name corner} $corners {
+        foreach cell $adders {
+            set results [dict get $table $cell $name]
+            lassign [largest_excursion $adder $results] volts output toggle
+            lappend out [row [list $cell $name [lindex [worst $adder $results S] 1] [lindex [worst $adder $results CO] 1] \
+                [format "%.0f mV on %s (%s)" [expr {$volts * 1e3}] $output $toggle]]]
         }
     }
 
