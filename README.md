@@ -31,6 +31,7 @@ of the kit's sg13g2_xor2_1 in the xorunit bench.
     tclsh benches/xorunit/run.tcl CORNER DIR   xor2_1 beside sg13g2_xor2_1 (signoff runs it as a bench)
     tclsh benches/inv1_vs_kit/bench.tcl        inv_1 beside sg13g2_inv_1 at typ
     tclsh benches/xorstudy/run.tcl             the XOR candidates that chose xor2_1's circuit
+    tclsh benches/fastudy/run.tcl              the full-adder candidates that chose fa_1's circuit
 
 A bad call (unknown cell, missing .mag or CDL, a garbled CDL, a corner other than typ and slow)
 prints one line and exits 2 with nothing written. A garbled CDL includes a parameter that is no
@@ -124,7 +125,7 @@ Python with the klayout module, for the kit's run_drc.py.
     scripts/block/                the block's OpenROAD script: floorplan, taps, power grid, fill, route
     scripts/picture.py            a PNG of a GDS cell (KLayout)
     block/                        the block's structural Verilog top
-    benches/                      SPICE benches: xorunit, inv1_vs_kit, xorstudy
+    benches/                      SPICE benches: xorunit, inv1_vs_kit, xorstudy, fastudy
     views/lef, views/verilog, views/lib   committed views; each names its generator
     views/lib/stamps/             the stamp of each cell and corner (make lib; char -verify reads it)
     lib/stamp.tcl                 stamps, make lib's commit of views/lib, char -verify

@@ -58,6 +58,56 @@ junction areas, which the extracted kit cell does not: that is why the kit's cir
 schematic reads 18% slower than the kit's cell. xnor2_1 takes the same circuit with the AOI22's
 inputs crossed.
 
+## fa_1: the circuit
+
+fa_1's circuit was chosen by simulation between two static CMOS full adders. Both keep the
+library's rules (inputs on gates only, S and CO from static CMOS stages), and every device is one
+finger, NMOS 0.74 um and PMOS 1.16 um wide. The mirror adder (benches/fastudy/fa_mirror.cdl)
+forms the inverted carry x = !maj(A, B, CI) in one mirrored gate and the inverted sum
+s_n = !(A & B & CI | x & (A | B | CI)) in a second, and inverters on s_n and x give S and CO. The
+XOR-XNOR core (fa_xorcore.cdl) forms A ^ B with xor2_1's circuit and its complement with an
+inverter. A second AOI22 on these, CI and the inverted CI gives S, and a mirror majority gate on
+the three inverted inputs gives CO.
+
+`tclsh benches/fastudy/run.tcl` simulates both schematics in the set-up of the xor2_1 study above
+(each input driven by buf_4 through inv_1, an inv_1 on S and on CO, 0.5 fF on every inner net and
+1.0 fF on each output) over all 24 single-input toggles at typ and slow. The delay unit is
+xor2_1's circuit as a schematic (benches/xorstudy/xor2_aoi22.cdl) in the same set-up, the worst of
+its eight transitions, 99.3 ps at typ and 156.5 ps at slow. The extracted xor2_1 gives 92.4 and
+147.5 ps. An output glitches when it should hold and leaves its level by more than 10% of VDD, or
+when it changes and crosses 50% of VDD more than once. Energy is drawn from the cell's own VDD and
+VNW sources, so that the drivers and loads are left out. Sites are estimated as in the xor2_1
+study, from the columns. The figures are from its run at commit 6f3d7fe, which took 9.5 minutes
+on one core. Delays in parentheses are in xor2_1 delays of the same corner, and capacitance and
+energy are at typ.
+
+| candidate | devices | sites | S worst, typ | S worst, slow | CO worst, typ | CO worst, slow | glitches | C of A, B, CI | energy mean, max |
+|---|---|---|---|---|---|---|---|---|---|
+| mirror adder | 28 | 18 | 267.2 ps (2.69) | 423.7 ps (2.71) | 169.2 ps (1.70) | 266.6 ps (1.70) | none | 12.51, 12.42, 9.22 fF | 21.9, 41.0 fJ |
+| XOR-XNOR core | 34 | 21 | 252.1 ps (2.54) | 396.9 ps (2.54) | 138.8 ps (1.40) | 220.1 ps (1.41) | none | 7.58, 7.45, 7.45 fF | 28.7, 47.9 fJ |
+
+Neither candidate glitches on any toggle at either corner. The largest excursion of an output
+that holds is 65 mV on the core's CO when CI rises with A and B high, and 7 mV on the mirror
+adder's CO.
+
+Our aims are S within 2.0 xor2_1 delays and CO within 1.5. Neither candidate meets the aim on S,
+at either corner. The core meets the aim on CO and the mirror adder does not. Both circuits were
+simulated as first written, with no sizing for speed. The mirror adder's slowest S is B falling
+with A high and CI low, where s_n can only fall once x has risen, which puts three stages
+between B and S.
+
+The rule is that the cell must fit the area goal of 17 sites (48.95 um2), keep the library's rules
+and have no glitch, and among those the faster S wins. By the estimate neither candidate fits,
+because the mirror adder's 14 columns come to 18 sites and the core's 17 columns to 21. The
+estimate gave xor2_1 ten sites, and it was drawn in nine with three sites of ends instead of four.
+With ends like xor2_1's the mirror adder takes 17 sites and fits, while the core's 17 columns
+alone fill the goal. fa_1 therefore takes the mirror adder, the only candidate that can fit. That
+is a choice by area and not by speed. Its S is 6% slower than the core's at typ and its CO 22%
+slower, but it has six devices fewer and draws 24% less energy per toggle on average. Its A and B
+load the driving cell with 12.5 fF, 1.65 times xor2_1's as a schematic. The layout must hold the
+14 columns in 17 sites. Once cells/fa_1/fa_1.mag exists and fa_1 is listed in signoff/apc.toml,
+the same script runs the extracted fa_1 beside the extracted xor2_1.
+
 ## xor2_1 and xnor2_1 as drawn
 
 Both cells are nine sites (4.32 x 5.88 um, 25.40 um2), twelve devices in one NMOS and one PMOS
