@@ -68,8 +68,8 @@ $(foreach k,$(CORNERS),$(foreach c,$(CHARRED),$(eval build/char/$(c)/$(k)/tables
     cells/$(c)/$(c).mag cells/$(c)/$(c).cdl $(wildcard cells/$(c)/states.tcl) $(CHAR_INPUTS) ; \
     tclsh apc.tcl char $(c) -corners $(k))))
 
-# A corner's library holds every drawn cell: its area from the LEF, its tables from char.
-$(foreach k,$(CORNERS),$(eval $(LIB_$(k)): $(foreach c,$(CELLS),build/views/$(c)/$(c).lef) \
+# A corner's library holds every drawn cell: its area from the layout, its tables from char.
+$(foreach k,$(CORNERS),$(eval $(LIB_$(k)): $(foreach c,$(CELLS),cells/$(c)/$(c).mag) \
     $(foreach c,$(CHARRED),build/char/$(c)/$(k)/tables.tcl) scripts/liberty.tcl ; \
     tclsh scripts/liberty.tcl $(k) build/lib))
 

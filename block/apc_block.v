@@ -1,15 +1,17 @@
 // apc_block: the first routed block of the apc row. It holds every row cell drawn so far that
 // a netlist names: two inputs, each inverted and buffered by buf_4, which drives four chains of
-// four inv_1 to output ports; xor2_1 and xnor2_1 compare chains' middles; tiehi and tielo drive
-// constant ports. tap_1 and the fill cells are placed by scripts/block/block.tcl, not named here.
+// four inv_1 to output ports; xor2_1 and xnor2_1 compare chains' middles, and ha_1 and fa_1
+// add chains' ends; tiehi and tielo drive constant ports. tap_1 and the fill cells are placed
+// by scripts/block/block.tcl, not named here.
 // Written for this block, not generated.
-module apc_block (a, y, differ, same, one, zero);
+module apc_block (a, y, differ, same, half_sum, half_carry, sum, carry, one, zero);
     input [1:0] a;
     output [7:0] y;
     output [1:0] one;
     output [1:0] zero;
     output differ;
     output same;
+    output half_sum, half_carry, sum, carry;
 
     // input 0: inv_1, then buf_4 into four chains
     wire a0_n, d0;
@@ -64,6 +66,10 @@ module apc_block (a, y, differ, same, one, zero);
     // comparisons of chains
     xor2_1 cmp_differ (.A(c01_2), .B(c11_2), .X(differ));
     xnor2_1 cmp_same (.A(c00_2), .B(c10_2), .Y(same));
+
+    // sums of chains
+    ha_1 add_half (.A(c02_3), .B(c12_3), .S(half_sum), .CO(half_carry));
+    fa_1 add_full (.A(c03_3), .B(c13_3), .CI(c00_3), .S(sum), .CO(carry));
 
     // constants
     tiehi hi0 (.HI(one[0]));

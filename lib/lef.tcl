@@ -13,6 +13,26 @@ proc apc::lef_size {file} {
     return [list $width $height]
 }
 
+# {width height} in um of a layout's abutment box, from its .mag: FIXED_BBOX in Magic's internal
+# units, 0.01 um (the kit's lambda) over magscale's ratio. The Liberty's area comes from here,
+# so that a new cell's first Liberty needs no LEF, whose Verilog needs that Liberty. A height
+# other than the row's means the units were misread.
+proc apc::mag_size {file} {
+    set text [read_text $file layout]
+    if {![regexp -line {^magscale (\d+) (\d+)$} $text - up down]} {
+        return -code error -errorcode {APC TOOL} "apc: $file has no magscale"
+    }
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text - x1 y1 x2 y2]} {
+        return -code error -errorcode {APC TOOL} "apc: $file has no FIXED_BBOX"
+    }
+    set unit [expr {0.01 * $up / $down}]
+    set size [list [format %.3f [expr {($x2 - $x1) * $unit}]] [format %.3f [expr {($y2 - $y1) * $unit}]]]
+    if {abs([lindex $size 1] - [::apc::template::get height]) > 1e-6} {
+        return -code error -errorcode {APC TOOL} "apc: $file is [lindex $size 1] um tall, not the row's [::apc::template::get height] um"
+    }
+    return $size
+}
+
 # {pin {use USE direction DIR shapes {{layer x1 y1 x2 y2} ...}} ...} of one MACRO, or an error
 # for a file that is missing or garbled.
 proc apc::read_lef {file macro} {

@@ -1,6 +1,6 @@
-# The Liberty view of one corner: every drawn cell, its area from its LEF and its tables from char.
+# The Liberty view of one corner: every drawn cell, its area from its layout and its tables from char.
 # Usage: tclsh scripts/liberty.tcl CORNER FOLDER   writes FOLDER/apc_CORNER_..V_..C.lib
-# Reads build/views/CELL/CELL.lef and build/char/CELL/CORNER/tables.tcl. The tap and the fill
+# Reads cells/CELL/CELL.mag and build/char/CELL/CORNER/tables.tcl. The tap and the fill
 # cells have a group with area and supplies only, as the kit's fill cells have.
 lassign $argv corner folder
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,7 +13,7 @@ if {[catch {
     set characterised [apc::characterised]
     foreach cell [apc::drawn] {
         set entry [apc::cell $cell]
-        lassign [apc::lef_size [file join $root build views $cell $cell.lef]] width height
+        lassign [apc::mag_size [file join $root cells $cell $cell.mag]] width height
         set tables ""
         if {$cell in $characterised} {
             set tables [apc::read_tables [file join $root build char $cell $corner tables.tcl]]

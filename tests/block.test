@@ -27,7 +27,7 @@ test block-3 {block takes no argument} -setup {
 test block-4 {the committed top names every drawn cell with a function} -body {
     list [apc::block_missing [file join $root block apc_block.v]] \
         [lsort [lmap c [apc::drawn] {expr {[dict get [apc::cell $c] kind] in {logic tie} ? $c : [continue]}}]]
-} -result {{} {buf_4 inv_1 tiehi tielo xnor2_1 xor2_1}}
+} -result {{} {buf_4 fa_1 ha_1 inv_1 tiehi tielo xnor2_1 xor2_1}}
 
 test block-5 {a top without tielo (named only in a comment) misses it, and block refuses it} -setup {
     set dir [copy_project]

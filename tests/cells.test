@@ -154,13 +154,13 @@ test cells-11 {signoff/apc.toml lists every drawn cell and no other} -body {
 
 test cells-12 {a .mag added in a copy is a drawn cell that signoff/apc.toml does not list} -setup {
     set dir [copy_project]
-    file mkdir [file join $dir cells ha_1]
-    file copy [file join $dir cells inv_1 inv_1.mag] [file join $dir cells ha_1 ha_1.mag]
+    file mkdir [file join $dir cells cmp42_1]
+    file copy [file join $dir cells inv_1 inv_1.mag] [file join $dir cells cmp42_1 cmp42_1.mag]
 } -body {
     set drawn [drawn_in $dir]
     set listed [listed_cells $dir]
     list [expr {$listed eq $drawn}] [lmap c $drawn {expr {$c in $listed ? [continue] : $c}}]
-} -result {0 ha_1}
+} -result {0 cmp42_1}
 
 test cells-13 {doc/cells.md equals a fresh run of its generator} -body {
     expr {[viewFile [file join $root doc cells.md]] eq [string trimright [exec tclsh [file join $root scripts cells_doc.tcl]]]}

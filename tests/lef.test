@@ -55,6 +55,28 @@ test lef-7 {the SIZE of a LEF; a missing LEF or one with no SIZE is an error} -s
         [catch {apc::lef_size $bare} e2] [string match "apc: *bare.lef has no SIZE" $e2]
 } -result {{1.920 5.880} 1 1 1 1}
 
+proc refusal {script} {
+    if {[catch {uplevel 1 $script} message]} { return $message }
+    return "no error"
+}
+
+test lef-7b {the size of a layout from its .mag equals its LEF's; a missing .mag, one with no FIXED_BBOX or magscale, or a height not the row's is an error} -setup {
+    set text [viewFile [file join $root cells inv_1 inv_1.mag]]
+    set nobox [makeFile [regsub -line {^string FIXED_BBOX .*$} $text {}] nobox.mag]
+    set noscale [makeFile [regsub -line {^magscale .*$} $text {}] noscale.mag]
+    set short [makeFile [regsub -line {^string FIXED_BBOX 0 0 (\d+) 1176$} $text {string FIXED_BBOX 0 0 \1 1175}] short.mag]
+} -body {
+    set sizes {}
+    foreach cell {inv_1 xor2_1 fa_1} {
+        lappend sizes [expr {[apc::mag_size [file join $root cells $cell $cell.mag]] eq [apc::lef_size [file join $root views lef $cell.lef]]}]
+    }
+    list $sizes [apc::mag_size [file join $root cells fa_1 fa_1.mag]] \
+        [string match "apc: no layout *no_such.mag" [refusal {apc::mag_size [file join $root cells no_such.mag]}]] \
+        [string match "apc: *nobox.mag has no FIXED_BBOX" [refusal {apc::mag_size $nobox}]] \
+        [string match "apc: *noscale.mag has no magscale" [refusal {apc::mag_size $noscale}]] \
+        [string match "apc: *short.mag is 5.875 um tall, not the row's 5.88 um" [refusal {apc::mag_size $short}]]
+} -result {{1 1 1} {8.640 5.880} 1 1 1 1}
+
 # OpenROAD reads the kit's technology LEF, then template/site.lef, then the given LEFs, in one
 # run. It prints "LEF file: PATH" after each file; every WARNING or ERROR line before it and
 # after the previous file's line belongs to that file. Returns {file {lines ...} ...} for the

@@ -1,6 +1,6 @@
 # char's deck (ramps in ten pieces, TMAX from a guess of the output slew, the stop rule) held to
 # the 1 ps reference deck: every table point of inv_1, the middle point and the four corners of
-# every buf_4 arc, both corners. Delay and slew within 0.5%, energy within 2% or 0.2 fJ.
+# every arc of buf_4, ha_1 and fa_1 (each side state that its tables take), both corners. Delay and slew within 0.5%, energy within 2% or 0.2 fJ.
 source [file join [file dirname [info script]] common.tcl]
 
 set tolerance {delay {0.005 0} slew {0.005 0} energy {0.02 0.0002}}
@@ -78,34 +78,48 @@ test step-1 {the comparison: just inside and just past each limit, in both order
         [step_misses [dict create arcs {}] $reference $tolerance]
 } -result {{} 1 1 1 1 1 0 1 {{0 arcs against 1}}}
 
-# The fast and the reference session of one cell and corner at the given {i j} points (all when
-# empty), from one extraction.
-proc both_decks {cell corner points} {
-    set run [makeDirectory step-$cell-$corner]
-    exec sh -c {cd "$1" && signoff extract signoff/apc.toml "$2" -j 1 --out "$3/signoff" --to "$3"} - $::root $cell $run
-    set entry [apc::cell $cell]
-    set runs [apc::table_runs $entry [apc::states_of $cell] $points]
-    set result [dict create]
-    foreach step {fast reference} {
-        set folder [file join $run $step]
-        file mkdir $folder
-        file copy [file join $run $cell.spice] $folder
-        set netlist [file join $folder $cell.spice]
-        set log [file join $folder session.log]
-        apc::ngspice $folder [apc::deck $cell $entry $netlist [apc::corner $corner] $runs $step] $log
-        dict set result $step [apc::tables $cell $entry [apc::corner $corner] $runs [apc::parse_session $log $runs]]
-    }
-    return $result
-}
-
+# Every cell and corner runs in a process of its own (tests/step_worker.tcl), all started at
+# once, so that the 1 ps sessions share whatever cores there are; each ngspice keeps one thread.
+# Each test then reads its pair of tables, or the worker's error.
 set last [expr {[llength $apc::slews] - 1}]
 set corners [list [list $apc::middle $apc::middle] {0 0} [list 0 $last] [list $last 0] [list $last $last]]
-foreach {cell points} [list inv_1 {} buf_4 $corners] {
+set jobs [list inv_1 {} buf_4 $corners ha_1 $corners fa_1 $corners]
+set decks [dict create]
+set running 0
+
+proc collect {key folder chan} {
+    append ::output($key) [read $chan]
+    if {![eof $chan]} return
+    chan configure $chan -blocking 1
+    if {[catch {close $chan}]} {
+        dict set ::decks $key [list error [string trim $::output($key)]]
+    } else {
+        dict set ::decks $key [list ok [viewFile [file join $folder tables.txt]]]
+    }
+    incr ::running -1
+}
+
+foreach {cell points} $jobs {
+    foreach corner {typ slow} {
+        set key $cell-$corner
+        set output($key) ""
+        set folder [makeDirectory step-$key]
+        set chan [open |[list [info nameofexecutable] [file join $root tests step_worker.tcl] $root \
+            $folder $cell $corner $points 2>@1] r]
+        chan configure $chan -blocking 0
+        fileevent $chan readable [list collect $key $folder $chan]
+        incr running
+    }
+}
+while {$running > 0} { vwait running }
+
+foreach {cell points} $jobs {
     foreach corner {typ slow} {
         test step-$cell-$corner "$cell at $corner: char's deck within 0.5% (delay, slew) and 2% or 0.2 fJ (energy) of the 1 ps deck" -body {
-            set decks [both_decks $cell $corner $points]
-            puts "step $cell $corner worst: [step_worst [dict get $decks fast] [dict get $decks reference]] (delay, slew, energy in %; energy_fj in fJ)"
-            step_misses [dict get $decks fast] [dict get $decks reference] $tolerance
+            lassign [dict get $decks $cell-$corner] status pair
+            if {$status ne "ok"} { error $pair }
+            puts "step $cell $corner worst: [step_worst [dict get $pair fast] [dict get $pair reference]] (delay, slew, energy in %; energy_fj in fJ)"
+            step_misses [dict get $pair fast] [dict get $pair reference] $tolerance
         } -result {}
     }
 }

@@ -118,7 +118,7 @@ namespace eval apc::draw {
     # The strap joins only the lower part of the drain: merged over the full height they make
     # a line wider than 0.30 beside a_n for more than 1 um, and M1.e would want 0.22.
     rect m1 4.20 2.68 4.36 4.30
-    rect m1 4.20 2.80 4.425 3.09
+    rect m1 4.20 2.84 4.425 3.13
 
     # The series nodes have no metal, so their names sit on the diffusion
     net both_n ndiff 1.50 1.20 1.67 1.30
@@ -128,7 +128,7 @@ namespace eval apc::draw {
     pin A 0 m1 1.335 2.32 1.87 2.61 signal input
     pin B 1 m1 0.855 2.38 1.065 2.67 signal input
     pin S 2 m1 2.08 1.10 2.505 1.39 signal output
-    pin CO 3 m1 4.20 2.80 4.425 3.09 signal output
+    pin CO 3 m1 4.20 2.84 4.425 3.13 signal output
     supplies $w 4
     boundary $w
 }

@@ -295,7 +295,7 @@ rect 772 714 804 724
 rect 772 636 804 682
 rect 580 516 612 526
 rect 648 604 804 636
-rect 840 618 872 768
+rect 840 626 872 768
 rect 1006 992 1038 1146
 rect 1074 1109 1134 1110
 rect 1074 1069 1084 1109
@@ -309,7 +309,7 @@ rect 908 760 1042 778
 rect 942 714 974 724
 rect 484 368 516 378
 rect 648 410 680 604
-rect 840 568 885 618
+rect 840 568 885 626
 rect 142 272 332 304
 rect 110 184 142 194
 rect 212 226 244 236
@@ -322,8 +322,7 @@ rect 300 148 332 272
 rect 648 304 680 378
 rect 448 220 501 278
 rect 538 272 680 304
-rect 716 560 885 568
-rect 716 536 872 560
+rect 716 536 872 568
 rect 942 558 974 682
 rect 716 314 748 536
 rect 416 184 448 194
@@ -389,7 +388,7 @@ rlabel metal1 171 476 213 534 0 B
 port 1 nsew signal input
 rlabel metal1 416 220 501 278 0 S
 port 2 nsew signal output
-rlabel metal1 840 560 885 618 0 CO
+rlabel metal1 840 568 885 626 0 CO
 port 3 nsew signal output
 rlabel metal1 0 1146 1152 1206 0 VDD
 port 4 nsew power bidirectional abutment

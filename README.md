@@ -5,7 +5,7 @@ and 5-2 compressors with their full adders, XOR gates and helpers, on a taller r
 every cell closes its own guard rings. The wells are biased apart from the rails (VNW, VPW).
 Cells and their state: `cells/cells.tcl` is the cell table; signoff/pending lists what is not
 built yet. Drawn now: tap_1, fill_1, fill_2, fill_4, and, characterised, inv_1, buf_4, tiehi,
-tielo, xor2_1 and xnor2_1 (doc/cells.md lists them). They place and route in a block
+tielo, xor2_1, xnor2_1, ha_1 and fa_1 (doc/cells.md lists them). They place and route in a block
 (`tclsh apc.tcl block`) that signoff's routed check passes. xor2_1, the delay unit, is within 1%
 of the kit's sg13g2_xor2_1 in the xorunit bench.
 
@@ -52,7 +52,7 @@ char simulates the netlist that `signoff extract` writes, one ngspice session pe
 corner (typ: mos_tt, 1.20 V, 25 C; slow: mos_ss, 1.08 V, 125 C), on the kit's 7 x 7 index with
 the loads scaled by the cell's drive. Each input ramp is written in ten PWL pieces, the time step
 is held under a twentieth of a guess of the output slew (at most 10 ps), and a run stops once the
-ramp is over, every output is within 1% of its final level and the supply current has died down.
+ramp is over, every output is within 0.1% of its final level and the supply current has died down.
 tests/step.test holds this to a 1 ps deck. scripts/liberty.tcl writes the Liberty of each corner
 (library `apc`).
 
@@ -72,7 +72,9 @@ capacitance and the leakage, and holds the committed values to 1% or 0.5 ps (ene
 0.2 fJ). `make release` rebuilds every table from clean and runs signoff on
 signoff/release.toml, which adds [[rebuilt]] over views/lib to the everyday configuration. An
 arc with more than one side state needs cells/CELL/states.tcl, which
-`tclsh apc.tcl char CELL -search` writes and which is committed. Results (doc/) has the figures
+`tclsh apc.tcl char CELL -search` writes and which is committed; the search also writes
+build/char/CELL/search/spread.md, how far apart each arc's states lie at the middle point and
+the table's corners. Results (doc/) has the figures
 and how each is measured.
 
 ## How to add a cell
@@ -92,8 +94,9 @@ and how each is measured.
 6. A cell with more than one side state of one sense on an arc: `tclsh apc.tcl char CELL -search`
    writes cells/CELL/states.tcl, which is committed.
 7. `make -j"$(nproc)" lib` (views/lib and the cell's stamps), then `make -j` and
-   `make update-views` (views/lef, views/verilog and doc/cells.md). tests/step.test gets the
-   cell's middle point and table corners.
+   `make update-views` (views/lef, views/verilog and doc/cells.md). The Liberty takes the
+   cell's area from its .mag, so a new cell's first `make lib` needs no LEF; its views need
+   that Liberty. tests/step.test gets the cell's middle point and table corners.
 8. A cell with a function goes into block/apc_block.v; `apc.tcl block` refuses a top that leaves
    a drawn cell out.
 9. signoff/pending: drop the row `cell:CELL` and any other row the cell closes; run

@@ -17,8 +17,8 @@ corners in the Liberty views. Functions are the cell table's, in Verilog.
 | buf_4 | X = A | A X VDD VSS VNW VPW | 9 | 25.40 | drawn, characterised |
 | xor2_1 | X = A ^ B | A B X VDD VSS VNW VPW | 9 | 25.40 | drawn, characterised |
 | xnor2_1 | Y = ~(A ^ B) | A B Y VDD VSS VNW VPW | 9 | 25.40 | drawn, characterised |
-| ha_1 | S = A ^ B; CO = A & B | A B S CO VDD VSS VNW VPW |  |  | not drawn |
-| fa_1 | S = A ^ B ^ CI; CO = (A & B) \| (A & CI) \| (B & CI) | A B CI S CO VDD VSS VNW VPW |  |  | not drawn |
+| ha_1 | S = A ^ B; CO = A & B | A B S CO VDD VSS VNW VPW | 12 | 33.87 | drawn, characterised |
+| fa_1 | S = A ^ B ^ CI; CO = (A & B) \| (A & CI) \| (B & CI) | A B CI S CO VDD VSS VNW VPW | 18 | 50.80 | drawn, characterised |
 | cmp42_1 | Sum = (I1 ^ I2 ^ I3 ^ I4 ^ Cin); Carry = (I1 ^ I2 ^ I3 ^ I4) ? Cin : I4; Cout = (I1 & I2) \| (I1 & I3) \| (I2 & I3) | I1 I2 I3 I4 Cin Sum Carry Cout VDD VSS VNW VPW |  |  | not drawn |
 | cmp62_1 | Sum = (I1 ^ I2 ^ I3 ^ I4 ^ I5 ^ I6 ^ Cin1 ^ Cin2 ^ Cin3); Carry = ((I1 ^ I2 ^ I3 ^ I4 ^ I5) & (I6 ^ Cin2 ^ Cin3)) \| ((I1 ^ I2 ^ I3 ^ I4 ^ I5) & Cin1) \| ((I6 ^ Cin2 ^ Cin3) & Cin1); Cout1 = (I1 ^ I2 ^ I3 ^ I4) ? I5 : I4; Cout2 = (I1 ^ I2) ? I3 : I1; Cout3 = (I6 & Cin2) \| (I6 & Cin3) \| (Cin2 & Cin3) | I1 I2 I3 I4 I5 I6 Cin1 Cin2 Cin3 Sum Carry Cout1 Cout2 Cout3 VDD VSS VNW VPW |  |  | not drawn |
 | cmp52_1 | Sum = (I1 ^ I2 ^ I3 ^ I4 ^ I5 ^ Cin1 ^ Cin2); Carry = ((I1 ^ I2 ^ I3 ^ I4 ^ I5) & (Cin1 ^ Cin2)) \| (Cin1 & Cin2); Cout1 = (I1 ^ I2 ^ I3 ^ I4) ? I5 : I4; Cout2 = (I1 ^ I2) ? I3 : I1 | I1 I2 I3 I4 I5 Cin1 Cin2 Sum Carry Cout1 Cout2 VDD VSS VNW VPW |  |  | not drawn |

@@ -96,17 +96,14 @@ simulated as first written, with no sizing for speed. The mirror adder's slowest
 with A high and CI low, where s_n can only fall once x has risen, which puts three stages
 between B and S.
 
-The rule is that the cell must fit the area goal of 17 sites (48.95 um2), keep the library's rules
-and have no glitch, and among those the faster S wins. By the estimate neither candidate fits,
-because the mirror adder's 14 columns come to 18 sites and the core's 17 columns to 21. The
-estimate gave xor2_1 ten sites, and it was drawn in nine with three sites of ends instead of four.
-With ends like xor2_1's the mirror adder takes 17 sites and fits, while the core's 17 columns
-alone fill the goal. fa_1 therefore takes the mirror adder, the only candidate that can fit. That
-is a choice by area and not by speed. Its S is 6% slower than the core's at typ and its CO 22%
-slower, but it has six devices fewer and draws 24% less energy per toggle on average. Its A and B
-load the driving cell with 12.5 fF, 1.65 times xor2_1's as a schematic. The layout must hold the
-14 columns in 17 sites. Once cells/fa_1/fa_1.mag exists and fa_1 is listed in signoff/apc.toml,
-the same script runs the extracted fa_1 beside the extracted xor2_1.
+The rule was that the cell must fit the area goal of 17 sites (48.95 um2), keep the library's
+rules and have no glitch, and among those the faster S wins. By the estimate neither candidate
+fits: the mirror adder's 14 columns come to 18 sites and the core's 17 columns to 21. fa_1 takes
+the mirror adder, the smaller of the two, so the choice is by area and not by speed. Its S is 6%
+slower than the core's at typ and its CO 22% slower, but it has six devices fewer and draws 24%
+less energy per toggle on average. Its A and B load the driving cell with 12.5 fF, 1.65 times
+xor2_1's as a schematic. As drawn it takes 18 sites, one over the goal (fa_1 and ha_1 as drawn,
+below).
 
 ## xor2_1 and xnor2_1 as drawn
 
@@ -140,6 +137,67 @@ xorunit-6): 88.7 ps against the bench's 92.4 ps; the kit's Liberty gives 95.9 ps
 The Liberty of both cells follows the kit's convention for XOR arcs: A -> X has a group `when "!B"`
 (positive unate), one `when "B"` (negative unate), each with its sdf_cond, and a default
 non-unate group, the slower of the two at every point; the same for B and for xnor2_1.
+
+## fa_1 and ha_1 as drawn
+
+ha_1 is xor2_1's circuit with a NOR2 of the inverted inputs for CO, sixteen devices in twelve
+sites (5.76 x 5.88 um, 33.87 um2). Its PMOS needs two diffusions, because one strip of all eight
+would have four diffusion ends. The inverter of B sits at the left with B's gates on one bar, and
+the inverter of A in a short second PMOS diffusion at the right, which A reaches on a poly jumper
+in the middle band. Eleven sites can't hold it: the two PMOS diffusions need at least 4.76 um,
+and with 0.46 um from each side edge to the Activ (the half-rung and Act.b) that is 5.68 um.
+
+fa_1 is the mirror adder, 28 devices in eighteen sites (8.64 x 5.88 um, 50.80 um2), 3.8% over
+its area goal of 48.95 um2. Both diffusions hold the same order, with one break, and the PMOS
+side has VDD and p1 .. p5 where the NMOS side has VSS and n1, n2, m3 .. m5:
+
+    CO [x] VSS [B] n1 [A] x [CI] n2 [A] VSS [B] n2 | VSS [A] m3 [B] VSS [CI] m3 [x] s_n [A] m4 [B] m5 [CI] VSS [s_n] S
+
+Gates are in brackets and diffusion nodes between them. The node `x` is the inverted carry, the
+one that the sum stage and the CO inverter both hang on; the mirror adder has no A ^ B node, so
+`x` is its equivalent for the fault fa_cut_xor. Seventeen sites can't hold this order on our
+row. Between the half-rungs of a cell 17 sites wide (0.46 um from each side edge to the Activ,
+pSD.d 0.18 past the rung's pSD) there is 7.24 um, and each diffusion needs 7.61 um:
+
+| part | count | each | total |
+|---|---|---|---|
+| gates | 14 | 0.13 um (Gat.a) | 1.82 um |
+| contacts between two gates | 10 | 0.38 um (Cnt.f 0.11, Cnt.a 0.16, Cnt.f 0.11) | 3.80 um |
+| contacts at the ends of a diffusion | 4 | 0.34 um (Cnt.c 0.07, Cnt.a, Cnt.f) | 1.36 um |
+| nodes with no contact (n1, m4) | 2 | 0.18 um (Gat.b) | 0.36 um |
+| the break | 1 | 0.21 um (Act.b) | 0.21 um |
+| room for the pads beside m4 | | | 0.055 um |
+
+The pads are the reason for two of those figures. A 0.30 um pad must keep 0.18 um from the
+gates beside it, so the middle one of three gates in series with no contact between them has no
+room for a pad at all: m5 carries a contact with no wire. Two gates in series (n1 and m4) fit
+with their pads moved 0.085 um apart, and beside m4 that takes 0.055 um more. The area goal
+therefore stays on signoff/pending.
+
+Each gate column joins its NMOS and PMOS pads on Metal1 across the middle band. A, B and CI run
+across the columns on Metal2, between y 2.39 and 3.41 um, with one Via1 on each of their
+columns, so fa_1 is the first cell with Metal2 of its own. Their pins hold the Via1 spot that the
+router needs at y 1.97 um, 0.27 um below that Metal2. x reaches the sum stage's gate column on a
+poly jumper in the middle band. The straps of n2 and m3, s_n from its drains to the S inverter,
+and x from its drains to the CO inverter run on Metal1 tracks along the inner edges of the
+diffusions (y 1.36 and 3.80 um), over the VSS and VDD contacts, which sit low and high. In a cell
+this wide the inner ring strips would lie more than 6.00 um from a Cont along the Activ (LU.d,
+LU.d1), so each inner strip has a contact in the break.
+
+`tclsh benches/fastudy/run.tcl` runs the extracted fa_1 through the same 24 toggles as the
+candidates, beside the extracted xor2_1 as the unit (92.4 ps at typ, 147.5 ps at slow). From its
+run on the layout of commit e2b3c12, with the script of commit 6f3d7fe (15 minutes on one core):
+
+| corner | S worst | CO worst | glitches | largest excursion of a holding output | C of A, B, CI | energy mean, max |
+|---|---|---|---|---|---|---|
+| typ | 219.3 ps (2.37) | 147.5 ps (1.60) | none | 5 mV on CO (CI fall, A = B = 1) | 14.09, 13.15, 10.42 fF | 18.4, 34.1 fJ |
+| slow | 350.2 ps (2.37) | 235.1 ps (1.59) | none | 4 mV on CO (CI fall, A = B = 1) | | |
+
+The extracted cell is faster than its schematic (219.3 against 267.2 ps in S at typ; the
+schematic carries the models' pre-layout junction estimate and 0.5 fF on every inner net), but it
+still misses both aims: S at 2.37 xor2_1 delays against 2.0, CO at 1.60 against 1.5. The slowest S and CO are both A falling with B low and CI high, where x rises through
+two PMOS in series. No output glitches on any single toggle at either corner, which is the aim
+that is met.
 
 ## inv_1 beside sg13g2_inv_1
 
@@ -177,15 +235,17 @@ from 20% to 80%, as the kit's Liberty does.
 
 The ramp is written as ten collinear PWL pieces, so that every piece end is a breakpoint and the
 edge is resolved, and TMAX is min(g / 20, 10 ps), where g = 20 ps + 5 ns/pF x load / drive is a
-guess of the output slew. A B source is true once the ramp is over, every output is within 1% of
-vdd of its final level, and the current from VDD and VNW, less what charges the loads, is under
+guess of the output slew. A B source is true once the ramp is over, every output is within 0.1%
+of vdd of its final level, and the current from VDD and VNW, less what charges the loads, is under
 1 uA; `stop when` ends the run there. A run that has not met the rule by 16 times its first
 guess of the stop time is an error that names the run.
 
 The current term is ours. With the band alone, buf_4's fall at the smallest slew and load
 stopped while its inner node was still charging the gates of the output stage, and the energy
 came out 1.7 fJ (9%) under the 1 ps deck's 18.5 fJ. With the term, the largest energy gap over
-every table point of every cell is 0.17 fJ (below).
+every table point of every cell is 0.17 fJ (below). The band is 0.1% and not 1% for a like
+reason: at 1% the rest of inv_1's output swing, through its capacitance to VDD and VNW, moved
+its slow fall energy by 7 aJ (4%).
 
 The other figures are measured like this:
 
@@ -196,9 +256,68 @@ The other figures are measured like this:
 | leakage | an operating point for every input state; the power from every source, the input's gate current included |
 
 Loads are the kit's index times the cell's drive past the first point, as the kit's own buf_4
-(0.001 to 1.2 pF). Cells with one input have no side state; the side-state search
-(`apc.tcl char CELL -search`) is built and was run on the kit's xor2_1 (test char-13), where it
-keeps both states of each arc.
+(0.001 to 1.2 pF). Cells with one input have no side state, and neither have xor2_1, xnor2_1
+and ha_1 more than one state of a sense on an arc. fa_1 is the first cell that needs the
+side-state search (below).
+
+### fa_1's side states
+
+Every arc of fa_1 has two side states of each sense: A -> S is positive with B = CI and negative
+with B != CI, and A -> CO is positive in both states with B != CI. `tclsh apc.tcl char fa_1
+-search` ranks them at typ on the extracted netlist and keeps every state that is slowest at the
+middle point or a table corner, by delay or slew, for either output edge. For fa_1 it kept all
+of them (cells/fa_1/states.tcl, written by the run on the layout of commit e2b3c12, 3 minutes on
+one core), so its tables take the worst of both states of each sense at every point.
+
+The search also writes how far apart the states lie (build/char/fa_1/search/spread.md), the
+slowest against the fastest in percent of the slowest and in ps, at the middle point (slew and
+load index 3) and the four corners of the index (i,j: slew index i, load index j):
+
+| arc | sense | edge | figure | states | middle | 0,0 | 0,6 | 6,0 | 6,6 |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> S | positive | rise | delay | 2 | 10.8% (42.3 ps) | 28.3% (30.5 ps) | 4.1% (37.9 ps) | 28.6% (135.3 ps) | 8.9% (118.8 ps) |
+| A -> S | positive | rise | slew | 2 | 0.8% (2.2 ps) | 16.9% (4.4 ps) | 0.2% (2.4 ps) | 4.9% (3.5 ps) | 0.2% (2.1 ps) |
+| A -> S | positive | fall | delay | 2 | 13.9% (55.7 ps) | 28.6% (38.9 ps) | 6.1% (50.2 ps) | 35.0% (166.9 ps) | 12.2% (147.9 ps) |
+| A -> S | positive | fall | slew | 2 | 1.8% (3.9 ps) | 18.4% (5.5 ps) | 0.4% (4.1 ps) | 7.6% (5.5 ps) | 0.3% (2.8 ps) |
+| A -> S | negative | rise | delay | 2 | 5.2% (25.3 ps) | 3.9% (7.9 ps) | 0.9% (9.2 ps) | 14.6% (86.3 ps) | 6.2% (87.3 ps) |
+| A -> S | negative | rise | slew | 2 | 0.2% (0.4 ps) | 0.5% (0.1 ps) | 0.0% (0.4 ps) | 0.1% (0.0 ps) | 0.1% (1.6 ps) |
+| A -> S | negative | fall | delay | 2 | 5.5% (24.6 ps) | 5.8% (10.6 ps) | 1.4% (12.3 ps) | 10.9% (65.9 ps) | 5.2% (67.0 ps) |
+| A -> S | negative | fall | slew | 2 | 0.3% (0.6 ps) | 2.1% (0.5 ps) | 0.1% (0.5 ps) | 1.0% (0.3 ps) | 0.2% (2.1 ps) |
+| B -> S | positive | rise | delay | 2 | 8.8% (34.5 ps) | 26.9% (29.2 ps) | 4.1% (38.0 ps) | 20.2% (94.6 ps) | 7.0% (92.6 ps) |
+| B -> S | positive | rise | slew | 2 | 1.2% (3.1 ps) | 21.6% (5.6 ps) | 0.2% (2.4 ps) | 2.2% (1.5 ps) | 0.3% (3.8 ps) |
+| B -> S | positive | fall | delay | 2 | 12.3% (48.4 ps) | 28.5% (39.5 ps) | 6.6% (54.5 ps) | 24.9% (112.6 ps) | 9.5% (113.3 ps) |
+| B -> S | positive | fall | slew | 2 | 2.8% (6.0 ps) | 24.9% (7.4 ps) | 0.4% (3.9 ps) | 4.9% (3.3 ps) | 0.5% (4.6 ps) |
+| B -> S | negative | rise | delay | 2 | 1.1% (5.0 ps) | 5.3% (10.6 ps) | 1.0% (10.2 ps) | 3.5% (19.1 ps) | 1.0% (14.2 ps) |
+| B -> S | negative | rise | slew | 2 | 0.2% (0.6 ps) | 7.3% (1.8 ps) | 0.0% (0.5 ps) | 17.9% (6.5 ps) | 0.1% (0.8 ps) |
+| B -> S | negative | fall | delay | 2 | 1.5% (6.6 ps) | 6.8% (12.3 ps) | 1.2% (10.1 ps) | 3.8% (22.5 ps) | 1.2% (15.7 ps) |
+| B -> S | negative | fall | slew | 2 | 0.0% (0.1 ps) | 7.1% (1.8 ps) | 0.1% (0.6 ps) | 17.5% (6.1 ps) | 0.1% (1.0 ps) |
+| CI -> S | positive | rise | delay | 2 | 4.8% (18.6 ps) | 22.2% (25.1 ps) | 3.4% (31.1 ps) | 5.3% (22.8 ps) | 2.0% (25.7 ps) |
+| CI -> S | positive | rise | slew | 2 | 0.8% (2.0 ps) | 16.4% (4.3 ps) | 0.1% (1.7 ps) | 0.4% (0.2 ps) | 0.2% (2.3 ps) |
+| CI -> S | positive | fall | delay | 2 | 8.1% (31.6 ps) | 24.6% (35.8 ps) | 5.8% (48.1 ps) | 5.9% (23.2 ps) | 2.7% (31.1 ps) |
+| CI -> S | positive | fall | slew | 2 | 2.4% (5.1 ps) | 21.8% (6.5 ps) | 0.3% (3.0 ps) | 1.3% (0.8 ps) | 0.5% (4.2 ps) |
+| CI -> S | negative | rise | delay | 2 | 0.1% (0.6 ps) | 1.8% (3.3 ps) | 0.2% (1.5 ps) | 0.8% (4.7 ps) | 0.1% (0.8 ps) |
+| CI -> S | negative | rise | slew | 2 | 0.1% (0.2 ps) | 11.6% (3.0 ps) | 0.0% (0.2 ps) | 14.6% (5.9 ps) | 0.0% (0.2 ps) |
+| CI -> S | negative | fall | delay | 2 | 1.2% (5.2 ps) | 0.5% (0.8 ps) | 0.4% (3.4 ps) | 0.7% (4.0 ps) | 0.8% (9.6 ps) |
+| CI -> S | negative | fall | slew | 2 | 0.3% (0.5 ps) | 14.0% (3.7 ps) | 0.0% (0.4 ps) | 15.5% (6.0 ps) | 0.0% (0.3 ps) |
+| A -> CO | positive | rise | delay | 2 | 3.7% (14.7 ps) | 4.9% (5.1 ps) | 0.5% (4.9 ps) | 12.0% (58.6 ps) | 3.6% (48.7 ps) |
+| A -> CO | positive | rise | slew | 2 | 0.0% (0.1 ps) | 2.3% (0.6 ps) | 0.1% (0.6 ps) | 4.9% (3.7 ps) | 0.0% (0.2 ps) |
+| A -> CO | positive | fall | delay | 2 | 3.4% (13.6 ps) | 3.0% (3.8 ps) | 0.1% (0.7 ps) | 16.1% (77.0 ps) | 5.1% (63.5 ps) |
+| A -> CO | positive | fall | slew | 2 | 0.5% (1.0 ps) | 4.9% (1.4 ps) | 0.1% (0.9 ps) | 6.0% (4.6 ps) | 0.2% (1.5 ps) |
+| B -> CO | positive | rise | delay | 2 | 0.2% (0.9 ps) | 1.6% (1.6 ps) | 0.3% (2.8 ps) | 3.2% (15.1 ps) | 0.7% (9.3 ps) |
+| B -> CO | positive | rise | slew | 2 | 0.2% (0.6 ps) | 1.4% (0.4 ps) | 0.0% (0.4 ps) | 3.3% (2.3 ps) | 0.0% (0.4 ps) |
+| B -> CO | positive | fall | delay | 2 | 0.8% (3.2 ps) | 0.3% (0.3 ps) | 0.1% (1.1 ps) | 2.0% (8.7 ps) | 0.2% (1.9 ps) |
+| B -> CO | positive | fall | slew | 2 | 0.3% (0.7 ps) | 0.0% (0.0 ps) | 0.1% (0.5 ps) | 4.6% (3.2 ps) | 0.0% (0.4 ps) |
+| CI -> CO | positive | rise | delay | 2 | 0.3% (1.2 ps) | 3.0% (2.7 ps) | 0.1% (0.8 ps) | 2.8% (12.4 ps) | 0.1% (0.8 ps) |
+| CI -> CO | positive | rise | slew | 2 | 0.1% (0.2 ps) | 7.9% (2.1 ps) | 0.0% (0.2 ps) | 10.9% (9.7 ps) | 0.0% (0.2 ps) |
+| CI -> CO | positive | fall | delay | 2 | 0.6% (2.5 ps) | 2.1% (2.4 ps) | 0.3% (2.6 ps) | 1.3% (5.7 ps) | 0.8% (9.8 ps) |
+| CI -> CO | positive | fall | slew | 2 | 0.7% (1.4 ps) | 10.3% (3.2 ps) | 0.0% (0.3 ps) | 10.6% (9.6 ps) | 0.0% (0.1 ps) |
+
+Within a sense the states differ most on S's positive arcs, up to 35.0% (167 ps) in A -> S fall
+delay at the longest slew and smallest load. Under the rule that two states may share a timing
+group when they lie within 5% or 2 ps of each other at all five points, B -> CO is the only arc
+and sense whose two states may share one group. The other eight would each be written as two
+conditional groups, 16 in all, beside a default group for each of the five arcs that has them:
+22 timing groups where fa_1's Liberty has 12 now.
 
 ### Against the 1 ps deck
 
