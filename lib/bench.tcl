@@ -148,3 +148,29 @@ proc apc::slowest_transition {results} {
     }
     return $worst
 }
+
+# A schematic CDL as an ngspice subcircuit for the circuit studies. The kit's MOS devices are
+# subcircuits, so M cards become X cards, and every net inside the cell gets inner_cap (F) to VSS
+# and each output output_cap, as a wiring estimate. The cards keep the kit's pre_layout=1.
+proc apc::schematic_spice {cdl cell outputs inner_cap output_cap} {
+    set text [read_text $cdl CDL]
+    set ports [dict get [read_cdl $cdl $cell] ports]
+    set nets {}
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.ends} $line]} {
+            foreach net $nets {
+                if {$net ni $ports} { lappend lines "Cw_$net $net VSS $inner_cap" }
+            }
+            foreach net $outputs { lappend lines "Cw_$net $net VSS $output_cap" }
+        }
+        if {[regexp -nocase {^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line - name d g s b rest]} {
+            foreach net [list $d $g $s] {
+                if {$net ni $nets} { lappend nets $net }
+            }
+            set line "XM$name $d $g $s $b $rest"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}

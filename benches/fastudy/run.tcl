@@ -46,32 +46,6 @@ proc row {cells} {
     return "| [join $cells { | }] |"
 }
 
-# The PDK's MOS devices are subcircuits, so ngspice needs X cards where the CDL has M cards.
-# Every net inside the cell gets the wiring estimate to VSS, each output its own.
-proc spice_of {cdl cell outputs} {
-    global inner_cap output_cap
-    set text [apc::read_text $cdl CDL]
-    set ports [dict get [apc::read_cdl $cdl $cell] ports]
-    set nets {}
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.ends} $line]} {
-            foreach net $nets {
-                if {$net ni $ports} { lappend lines "Cw_$net $net VSS $inner_cap" }
-            }
-            foreach net $outputs { lappend lines "Cw_$net $net VSS $output_cap" }
-        }
-        if {[regexp -nocase {^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line - name d g s b rest]} {
-            foreach net [list $d $g $s] {
-                if {$net ni $nets} { lappend nets $net }
-            }
-            set line "XM$name $d $g $s $b $rest"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
-}
-
 # {devices sites} of a schematic, the width estimated from its title line as in xorstudy
 proc estimate {cdl cell} {
     global site ends
@@ -370,7 +344,7 @@ if {[catch {
         set cdl [expr {$cell eq $unit ? $unit_cdl : [file join $here $cell.cdl]}]
         set netlist [file join $build netlists $cell.spice]
         set entry [expr {$cell eq $unit ? $xor : $adder}]
-        spit $netlist [spice_of $cdl $cell [dict get $entry outputs]]\n
+        spit $netlist [apc::schematic_spice $cdl $cell [dict get $entry outputs] $inner_cap $output_cap]\n
         lassign [estimate $cdl $cell] devices sites
         dict set cells $cell [dict create entry $entry netlist $netlist kind schematic devices $devices sites $sites]
     }

@@ -41,34 +41,6 @@ proc spit {file text} {
     close $f
 }
 
-# The PDK's MOS devices are subcircuits, so ngspice needs X cards where the CDL has M cards.
-# Every net inside the cell gets the wiring estimate to VSS, X its own. The cards keep the
-# PDK's pre_layout=1, its schematic allowance for gate fringe and overlap, and the model sizes
-# every drain and source as an unshared finger. The extracted cells run with pre_layout=0.
-proc spice_of {cdl cell} {
-    global inner_cap output_cap
-    set text [slurp $cdl]
-    set ports [dict get [apc::read_cdl $cdl $cell] ports]
-    set nets {}
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.ends} $line]} {
-            foreach net $nets {
-                if {$net ni $ports} { lappend lines "Cw_$net $net VSS $inner_cap" }
-            }
-            lappend lines "Cw_X X VSS $output_cap"
-        }
-        if {[regexp -nocase {^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line - name d g s b rest]} {
-            foreach net [list $d $g $s] {
-                if {$net ni $nets} { lappend nets $net }
-            }
-            set line "XM$name $d $g $s $b $rest"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
-}
-
 # --- the eight transitions ---
 
 # {input edge side}: the other input holds side
@@ -198,7 +170,7 @@ set columns [dict create]
 foreach cell $candidates {
     set cdl [file join $here $cell.cdl]
     set netlist [file join $build netlists $cell.spice]
-    spit $netlist [spice_of $cdl $cell]\n
+    spit $netlist [apc::schematic_spice $cdl $cell X $inner_cap $output_cap]\n
     dict set netlists $cell $netlist
     if {![regexp {(\d+) columns} [lindex [split [slurp $cdl] \n] 0] - count]} {
         error "$cdl: its title line gives no column count"
