@@ -100,7 +100,7 @@ review's numbering). Open parts stand as rows of signoff/pending.
      - covered by
    * - R1
      - splitting every multi-state arc doubles the timing groups and breaks the 2-core budget
-     - Open: no drawn cell has a multi-state arc yet. The rule (split only where states differ by more than 5% or 2 ps at a probe point; count groups per cell and extrapolate from fa_1 and cmp42_1 before cmp62_1) comes with the conditional timing groups, ``command:char:fastest_state``, and the group counts with the CI budget of fa_1 and cmp42_1.
+     - Open in part. fa_1 is the first cell with multi-state arcs; ``char -search`` writes how far apart the states of each arc and sense lie at the middle point and the four table corners, and for fa_1 (Results, section fa_1's side states) the rule would split eight of its nine arc-senses, 22 timing groups against the 12 it has now. The rule itself comes with the conditional timing groups, ``command:char:fastest_state``, and cmp42_1's count with its cell.
    * - R2
      - with stamps on the inputs only, a hand-edited table passes CI
      - Each stamp holds the sha256 of the Liberty cell group as char wrote it, and ``char -verify`` fails on a committed group whose text differs. ``tests/stamp.test`` applies tests/faults/lib_typ_inv_1_cell_rise.patch (one cell_rise value of inv_1 raised 4.9%) to a copy of views/lib and expects -verify to fail naming the liberty part and ``make lib``.

@@ -27,10 +27,11 @@ namespace eval apc {
     # Time step. Each input ramp is written as collinear PWL pieces, whose ends are breakpoints,
     # and TMAX is a twentieth of a guess of the output slew, at most 10 ps. The reference deck
     # (step "reference") keeps the 1 ps step and a stop time that doubles until every output
-    # ends within 1% of vdd.
+    # ends within 0.1% of vdd, char's own band: at 1% it stopped fa_1's slow CI -> CO rise 4%
+    # short of its energy.
     variable ramp_pieces 10
     variable step_max_ps 10.0
-    variable reference_share 0.01
+    variable reference_share 0.001
     variable reference_tries 5
 }
 

@@ -322,7 +322,8 @@ conditional groups, 16 in all, beside a default group for each of the five arcs 
 ### Against the 1 ps deck
 
 The reference is the deck that char used up to commit 8e01b96: a single ramp, `tran 1e-12` to a
-stop time that doubles until every output ends within 1% of vdd. tests/step.test runs both
+stop time that doubles until every output ends within 0.1% of vdd (1% up to the commit that added
+fa_1, see below). tests/step.test runs both
 decks on every table point of inv_1 and on the middle point and the four corners of every buf_4
 arc, at both corners, and fails at 0.5% in delay or slew or at 2% and 0.2 fJ in energy. Its
 printout in both CI runs of commit b2e2cfa, the largest gaps:
@@ -336,6 +337,14 @@ printout in both CI runs of commit b2e2cfa, the largest gaps:
 
 inv_1's worst slew is its fastest fall into the smallest load (9.41 ps against 9.37 ps), where
 TMAX is 1.25 ps.
+
+The reference's band was 1% of vdd until fa_1 joined the test. Its first run with fa_1 failed at
+slow, at the smallest slew and load, on energy alone: CI -> CO rise by 6.1% (0.58 fJ) and A -> S
+fall by 2.1% (0.30 fJ). The 1 ps deck was at fault. On the twelve runs of A -> S and CI -> CO at
+that point (run outside the repository), CI -> CO rise with A = 1 and B = 0 drew 10.23 fC from
+VDD on the 1% deck, 10.75 fC on the same deck run to 0.1% and to 0.001% of vdd, and 10.68 fC on
+char's deck, whose band is 0.1%. The 1% deck had stopped at 446 ps, before the slow tail of the
+inner nodes. The reference now runs to 0.1%, char's own band; the tolerance is unchanged.
 
 Every table of every cell was compared the same way once, outside the repository: the
 build/char tables that `make lib` wrote for commit 8e01b96 (1 ps deck) beside those of a

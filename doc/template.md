@@ -50,8 +50,9 @@ Wider devices take fingers: Wn + Wp <= 1.90 in one finger.
 | half-rungs | Activ 0.25 wide at each side edge, outer strip to inner strip, both rings | pSD.a: 0.25 + 2 x 0.03 of pSD is 0.31 in a cell alone; two abutted halves make one rung of 0.50 |
 | NWell past the side edges | 0.24 | NW.e around the n+ half-rung of a cell alone, as the kit's cells do |
 | islands from the side edges | 0.09 | Cnt.b (0.18) and M1.b (0.18) across a junction with a mirrored neighbour |
-| rings and ties | every cell | The rungs join each inner strip to its contacted outer strip: NBL.e (the deck grows nBuLay under an NWell over 2.99 both ways, and flags an n+ strip not joined to a contact within 1.0) and LU.d, LU.d1 (no tie Activ more than 6.00 from a Cont, along the Activ). A cell wider than about 8 um adds inner rungs or strapped inner contacts. |
+| rings and ties | every cell | The rungs join each inner strip to its contacted outer strip: NBL.e (the deck grows nBuLay under an NWell over 2.99 both ways, and flags an n+ strip not joined to a contact within 1.0) and LU.d, LU.d1 (no tie Activ more than 6.00 from a Cont, along the Activ). A cell wider than about 8 um adds inner rungs or contacts on the inner strips (fa_1 has one on each, between its two diffusions). |
 | bulks | every NMOS on VPW, every PMOS on VNW | The ties never touch the rails: the islands' Via1 go up to the VPW and VNW lines. Source straps reach the rails on Metal1 between the islands. |
+| Metal2 inside a cell | y 2.39 .. 3.41 only, and only where Metal1 and poly can't carry a net (fa_1's A, B and CI) | It keeps M2.b (0.21) from the Metal2 that the router lands on fa_1's pins, whose Via1 spots are at y 1.97 (the NMOS pad row), and from the VPW and VNW lines. Such Metal2 is part of its pin in the LEF, so the router may land on it. |
 
 ## tap_1 and the power grid
 
