@@ -31,7 +31,7 @@ signoff/pending.
      - char does: each session runs ``signoff extract`` into its own run folder and simulates that netlist; signoff's arcs check passes every item on it. ``tests/views.test`` holds our extracted view's capacitance to signoff extract's within 10%, net by net. Open: the benches, which come with the sweeps, chains and noise.
    * - O3
      - one routed block holding every row cell
-     - ``tclsh apc.tcl block`` places and routes block/apc_block.v, which names every drawn cell with a function (``tests/block.test``, block-4 and block-5, refuses a top without one), with tap_1 and fill_1, fill_2 and fill_4 placed by the script, each fill at least once; signoff's routed check passes on it in every CI run (uses every row cell as drawn, DRC, LVS). Open: the reduction tree beside it, which comes with cmp42_1, fa_1 and ha_1.
+     - ``tclsh apc.tcl block`` places and routes block/apc_block.v, which names every drawn cell with a function (``tests/block.test``, block-4 and block-5, refuses a top without one), with tap_1 and fill_1, fill_2 and fill_4 placed by the script, each fill at least once; signoff's routed check passes on it in every CI run (uses every row cell as drawn, DRC, LVS). ha_1 and fa_1 are in it from commit 644b601. Open: the reduction tree beside it, which comes with cmp42_1.
    * - O4
      - CI characterises from clean; [[rebuilt]] covers Liberty
      - Changed by the second review's case 2. ``.ci/run`` removes build/, builds every view and runs ``make verify``, which holds views/lib to its stamps and re-simulates three points of every timing group; it no longer characterises from clean. ``make release`` does, and signoff/release.toml adds [[rebuilt]] over views/lib to the everyday configuration, whose [[rebuilt]] covers views/lef and views/verilog.
@@ -46,7 +46,7 @@ signoff/pending.
      - The search is built (``apc.tcl char CELL -search``): every state at the middle point, the three slowest of each sense at the four table corners, each state slowest anywhere kept, tables the worst over them. An arc whose states differ in sense (an XOR's) keeps a state of each sense and gets one timing group a sense, with its ``when``, beside the default group, as the kit's XOR cells have; xor2_1 and xnor2_1 have one state of each sense, so every state is simulated. ``tests/char.test`` holds the pick (char-4), runs the search on the kit's mux2_1 (char-13) and runs xor2_1's every side state at the four table corners beside char's typ tables (char-14: the default group is the slowest state and each sense's group its own, within 1%). ``tests/liberty.test`` (liberty-13) holds xor2_1's and xnor2_1's groups equal to the kit's.
    * - B2
      - timings before the compressors are drawn
-     - Open in part: CI budget (the document) has views, check and char for inv_1, buf_4, the tie cells, xor2_1 and xnor2_1 on all cores and on two; fa_1 comes with its cell.
+     - CI budget (the document) has views, check, ``make lib`` and ``char -verify`` for every drawn cell, fa_1 and ha_1 included, and the whole .ci/run of commit 644b601 on all cores (28.9 minutes) and under ``taskset -c 0,1`` (39.2 minutes), part by part.
    * - B3
      - the tree noise bench had no count
      - Open: the noise bench.
@@ -149,7 +149,7 @@ The findings of the review of the plan's changes after the second landing (R5 to
      - CI budget (the document) has rows for the 1 ps comparison (``tests/step.test``) and the stamp tests; the space test and the noise toggles come with their parts.
    * - R13
      - fa_1 and ha_1 would land at the 1 ps step
-     - The faster transients and the stamps are built before fa_1 and ha_1, tested on inv_1 and buf_4.
+     - The faster transients and the stamps were built before fa_1 and ha_1, tested on inv_1 and buf_4; both cells landed at the faster step, stamped, and ``tests/step.test`` holds their middle points and table corners to the 1 ps deck.
    * - R14
      - the Cells section named the Liberty library ``apc``
      - Open: each corner's file still declares ``library (apc)``; the names per corner come with the Liberty repairs.

@@ -1,5 +1,5 @@
-# ha_1: S = A ^ B, CO = A & B, twelve sites (5.76 um). Hand-placed coordinates in um; the template draws the rest.
-# Run by scripts/magic/draw.tcl, which writes cells/ha_1/ha_1.mag.
+# ha_1: S = A ^ B, CO = A & B, twelve sites (5.76 um). Hand-placed coordinates in um; the
+# template draws the rest. Run by scripts/magic/draw.tcl, which writes cells/ha_1/ha_1.mag.
 namespace eval apc::draw {
     set w 5.76
     row $w

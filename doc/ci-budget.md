@@ -7,48 +7,49 @@ CPU is user plus system time.
 
 ## .ci/run, a fresh clone with an empty HOME
 
-Two runs of commit b2e2cfa (the ten row cells drawn, six of them characterised, the routed block,
-the xorunit bench), one on all cores and one under `taskset -c 0,1`, each as
-`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, from their
-`build/ci-times.txt` and `/usr/bin/time`. Both printed "180 passed, 0 failed" and
+Two runs of commit 644b601 (the twelve row cells drawn, eight of them characterised, ha_1 and fa_1
+among them, the routed block, the xorunit bench), one on all cores and one under
+`taskset -c 0,1`, each as `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, from their
+`build/ci-times.txt` and `/usr/bin/time`. Both printed "195 passed, 0 failed" and
 "SIGNOFF OPEN apc (not signed off): 13 passed; open: spec, goals".
 
-Since that commit CI no longer characterises. `make test` first runs `make verify`, which holds
-the committed Liberty to its stamps and re-simulates three points of every timing group
-(Results, section Characterisation); the full tables are rebuilt only by `make lib` and
-`make release`. An everyday run therefore does not rebuild views/lib, because the compressors'
-full tables at two corners cost more than CI has on two cores (the reckoning below).
+CI does not characterise. `make test` first runs `make verify`, which holds the committed Liberty
+to its stamps and re-simulates three points of every timing group (Results, section
+Characterisation); the full tables are rebuilt only by `make lib` and `make release`. An everyday
+run therefore does not rebuild views/lib, because the compressors' full tables at two corners
+cost more than CI has on two cores (the reckoning below).
 
 | part | all cores: wall | CPU | 2 cores: wall | CPU |
 |---|---|---|---|---|
 | tools: check, install what is missing | not timed | | not timed | |
-| build from clean (`make -j views`) | 4.8 s | 22.8 s | 9.7 s | 18.6 s |
-| the routed block (`make block`) | 8.9 s | 9.7 s | 8.7 s | 9.5 s |
-| `make -j test` (verify, tests, signoff run) | 533.5 s | 798.6 s | 564.7 s | 696.2 s |
-| the whole of .ci/run | 548 s | | 584 s | |
+| build from clean (`make -j views`) | 4.9 s | 27.4 s | 14.2 s | 25.9 s |
+| the routed block (`make block`) | 13.8 s | 16.4 s | 14.9 s | 17.7 s |
+| `make -j test` (verify, tests, signoff run) | 1712.2 s | 3501.2 s | 2323.4 s | 3692.7 s |
+| the whole of .ci/run | 1732 s | 3546 s | 2353 s | 3737 s |
 
-On 2 cores the whole run takes 9.7 minutes of the 60 allowed, against 17.3 minutes for commit
-48fc3ad, which characterised from clean (741.8 s wall for its build there). The tests are now
-most of it, and they run one file after another.
+On 2 cores the whole run takes 39.2 minutes of the 60 allowed, against 9.7 minutes for commit
+b2e2cfa. tests/step.test is most of the growth: with fa_1 and ha_1 it runs char's deck beside
+the 1 ps deck on 480 transients more than before (below), each on both decks. The tests run one file after another;
+step.test alone runs its cells and corners side by side.
 
-`make verify` alone, in the clones after those runs: 14.5 s wall and 60.2 s CPU on all cores,
-27.5 s wall and 52.0 s CPU under `taskset -c 0,1`.
+`make verify` alone, in the clones after those runs: 88.1 s wall and 238.8 s CPU on all cores,
+141.4 s wall and 232.6 s CPU under `taskset -c 0,1`. fa_1 is 121 s CPU of it.
 
 The wall time of each test file as `tests/all.tcl` prints it:
 
 | file | all cores | 2 cores | what costs |
 |---|---|---|---|
-| check.test | 137.7 s | 116.5 s | whole `apc.tcl check` runs; the kit's DRC deck is most of each |
-| verdicts.test | 119.1 s | 117.4 s | two whole `apc.tcl check` runs (a folder with a space, an X card) and the planted faults |
-| step.test | 85.5 s | 77.3 s | design review R12: char's deck beside the 1 ps deck, inv_1's 49 points and buf_4's five at two corners; the 1 ps sessions are most of it |
-| char.test | 42.7 s | 39.7 s | char-13, the search on the kit's mux2_1; char-14, xor2_1's every side state at the table's corners |
-| xorunit.test | 27.3 s | 24.2 s | xorunit-6: the bench at typ and OpenSTA twice |
-| views.test | 23.2 s | 21.2 s | `signoff extract` of each cell |
-| stamp.test | 18.3 s | 14.6 s | five `char -verify` runs on copies, each with its own extraction |
-| second.test | 7.8 s | 6.1 s | `signoff extract` of inv_1 and the two hand-written decks |
-| cli.test, template.test | 10.1 s | 9.0 s | |
-| lef.test | 2.0 s | 1.7 s | OpenROAD reads every LEF twice |
-| block, cells, liberty, verilog | 3.5 s | 3.2 s | |
+| step.test | 1157.0 s | 1576.0 s | design review R12: char's deck beside the 1 ps deck, inv_1's 49 points and the five of every arc of buf_4, ha_1 and fa_1 at two corners, eight processes side by side; fa_1's 180 transients at slow on the 1 ps deck, one process, set the wall time on all cores |
+| verdicts.test | 159.8 s | 126.7 s | two whole `apc.tcl check` runs (a folder with a space, an X card) and the planted faults |
+| check.test | 126.6 s | 139.0 s | whole `apc.tcl check` runs; the kit's DRC deck is most of each |
+| char.test | 37.4 s | 44.8 s | char-13, the search on the kit's mux2_1; char-14, xor2_1's every side state at the table's corners |
+| xorunit.test | 34.1 s | 31.2 s | xorunit-6: the bench at typ and OpenSTA twice |
+| views.test | 30.5 s | 32.7 s | `signoff extract` of each cell |
+| stamp.test | 16.1 s | 19.9 s | five `char -verify` runs on copies, each with its own extraction |
+| second.test | 7.1 s | 8.4 s | `signoff extract` of inv_1 and the two hand-written decks |
+| cli.test, template.test | 12.2 s | 11.9 s | |
+| lef.test | 3.6 s | 4.1 s | OpenROAD reads every LEF twice |
+| block, cells, liberty, verilog | 5.2 s | 5.8 s | |
 
 ## Each signoff check
 
@@ -57,17 +58,17 @@ checks side by side, so on 2 cores each waits for the others.
 
 | check | all cores | 2 cores |
 |---|---|---|
-| spec (the xorunit bench at typ and slow) | 36.8 s | 33.2 s |
-| abutment (210 junctions in 18 rows) | 28.4 s | 62.3 s |
-| drc | 20.3 s | 73.6 s |
-| arcs (164 items) | 18.4 s | 89.3 s |
-| routed (the block's DRC and LVS) | 14.3 s | 81.6 s |
-| logic | 11.9 s | 82.0 s |
-| faults (via1_on_rail) | 3.3 s | 8.0 s |
-| lvs, pex | 2.5 s, 2.6 s | 8.2 s each |
-| lef, original | 1.7 s, 1.5 s | 6.4 s, 6.3 s |
-| liberty | 0.9 s | 1.2 s |
-| rebuilt, lock, goals | 0.2 s, 0.1 s, 0.0 s | 0.1 s, 0.6 s, 0.0 s |
+| abutment (300 junctions in 22 rows) | 41.2 s | 93.0 s |
+| arcs (355 items) | 39.7 s | 148.6 s |
+| spec (the xorunit bench at typ and slow) | 38.9 s | 43.8 s |
+| logic | 25.7 s | 116.3 s |
+| drc | 23.4 s | 107.8 s |
+| routed (the block's DRC and LVS) | 20.7 s | 102.8 s |
+| faults (via1_on_rail and fa_cut_xor's two entries) | 10.5 s | 27.7 s |
+| lvs, pex | 4.0 s each | 11.6 s each |
+| lef, original | 2.6 s, 2.5 s | 8.8 s, 8.7 s |
+| liberty | 1.3 s | 1.8 s |
+| rebuilt, lock, goals | 0.3 s, 0.2 s, 0.0 s | 0.3 s, 0.1 s, 0.0 s |
 
 signoff's arcs check per cell, run alone under `taskset -c 0,1` with a private configuration of
 that clone that lists tap_1 and the cell (not committed): inv_1 18 items in 2.8 s wall and 3.6 s
@@ -92,11 +93,22 @@ are `signoff extract`, one operating point and the stamp.
 | xor2_1 | slow | 392 | 1873.2 ns | 98.1 s | 97.8 s | 8.4 s | 8.3 s |
 | xnor2_1 | typ | 392 | 1382.4 ns | 87.2 s | 87.0 s | 7.8 s | 7.8 s |
 | xnor2_1 | slow | 392 | 1876.3 ns | 110.6 s | 110.2 s | 7.7 s | 7.7 s |
+| ha_1 | typ | 588 | 1947.0 ns | 203.6 s | 202.8 s | 16.2 s | 16.1 s |
+| ha_1 | slow | 588 | 2679.5 ns | 230.6 s | 229.9 s | 15.7 s | 15.7 s |
+| fa_1 | typ | 1764 | 4228.6 ns | 889.5 s | 885.9 s | 58.0 s | 57.7 s |
+| fa_1 | slow | 1764 | 5439.1 ns | 995.7 s | 993.6 s | 61.1 s | 60.9 s |
+
+ha_1 and fa_1 ran the same way in a clone of commit 644b601, char and then -verify, each cell and
+corner on one of cores 2 to 5 while its 2-core CI run held cores 0 and 1. fa_1's transient costs
+0.50 s at typ and 0.56 s at slow, with 28 devices, as much as Simulation notes give for about
+60 transistors, so the upper ends of the reckoning below are the likelier ones.
 
 -verify simulates 12 transients for inv_1 and buf_4 and 24 for xor2_1 and xnor2_1, beside every
 leakage state; the rest of its time is `signoff extract` and the stamp (`ngspice -v`, the hashes).
 `make -j lib` on all cores, views included, took 1 min 44 s wall and 7.3 min CPU (the run that
-wrote views/lib for commit b2e2cfa). `make -j release` on all cores, in the all-core clone after
+wrote views/lib for commit b2e2cfa). With ha_1 and fa_1, `make -j8 lib` took 15 min 14 s wall and
+42.0 min CPU (the run that wrote the stamps of commit 644b601; the views are no longer part of
+it); fa_1's two sessions are its wall time. `make -j release` on all cores, in the all-core clone after
 its CI run, took 2 min 21 s wall and 9.8 min CPU: every table again from clean, then signoff on
 signoff/release.toml, whose rebuilt passed 22 of 22 items, the two Liberty files among them; the
 rebuilt Liberty was byte for byte the committed one.
@@ -125,6 +137,22 @@ private configuration of the clone, not committed): 6.6 s wall and 31.5 s CPU on
 17.4 s wall and 29.4 s CPU under `taskset -c 0,1`. char of xor2_1 at char's present step is in
 the table above (89.3 s and 97.8 s CPU).
 
+## fa_1 and ha_1 (design-review B2)
+
+In the clone of commit 644b601 above, each step on core 6 (`taskset -c 6 /usr/bin/time`) while
+the 2-core CI run held cores 0 and 1; char and -verify are in the table above.
+
+| step | wall | CPU |
+|---|---|---|
+| `tclsh apc.tcl views fa_1` | 3.1 s | 3.1 s |
+| `tclsh apc.tcl views ha_1` | 2.5 s | 2.5 s |
+| `tclsh apc.tcl check fa_1` | 28.8 s | 28.3 s |
+| `tclsh apc.tcl check ha_1` | 30.2 s | 29.9 s |
+| `tclsh apc.tcl char fa_1 -search` (its first run, on the layout of commit e2b3c12, not pinned to a core) | 185.5 s | 185.0 s |
+
+In CI, fa_1 adds 121 s CPU to `make verify`, and tests/step.test's ha_1 and fa_1 are most of that
+file's time: on all cores its wall time is the one process that runs fa_1 at slow.
+
 ## Reckoned for cmp42_1 and cmp62_1
 
 From the cell table's functions: cmp42_1 has 21 arc-senses, 126 sensitising side states in all
@@ -151,10 +179,10 @@ and corners on the 1 ps deck, which costs about four times char's: for cmp42_1 t
 
 ## Abutment (design-review B5)
 
-signoff's abutment check lays every pair of row cells side by side in every flip. With the ten
-row cells drawn now it lays 210 junctions in 18 rows, all of them (the runs of commit b2e2cfa
-above, as of 48fc3ad before); with eight it laid 136 in 16 rows (the runs of commit 822cf98). Both counts, and 528 for
-sixteen (below), fit n (2n + 1) for n row cells.
+signoff's abutment check lays every pair of row cells side by side in every flip. With the twelve
+row cells drawn now it lays 300 junctions in 22 rows, all of them (the runs of commit 644b601
+above); with ten it laid 210 in 18 rows (commit b2e2cfa) and with eight 136 in 16 rows (commit
+822cf98). These counts, and 528 for sixteen (below), fit n (2n + 1) for n row cells.
 
 To see what an ordinary run does past 500, `signoff run signoff/apc.toml --only abutment` ran on
 a scratch copy of commit 822cf98 (outside the repository, not kept) with eight more row cells,

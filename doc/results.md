@@ -5,24 +5,24 @@ Liberty" is `sg13g2_stdcell_typ_1p20V_25C.lib` of the IHP SG13G2 kit under PDK_R
 
 ## The routed block
 
-`tclsh apc.tcl block` in the all-core CI run of commit 822cf98 (fresh clone, empty HOME), from
-build/block/openroad.log and apc_block.def; The row template, section The block, says how it is
-built. The all-core CI run of commit 620a6be gave the same instances, wire length and vias, in
-4.1 s. From commit 48fc3ad on, the block holds xor2_1 and xnor2_1 too: in its all-core CI run,
-134 fill_4, 14 fill_2 and 16 fill_1 beside the same taps, 497 um of route with 190 vias (3
-violations after the router's first iteration, 0 after its second), and signoff routed 12 of 12
-items with 120 devices matching, in 6.5 s for the whole command.
+`tclsh apc.tcl block` places and routes block/apc_block.v on our rows; The row template, section
+The block, says how. The table is from the all-core CI run of commit 644b601 (fresh clone, empty
+HOME), from build/block/openroad.log and apc_block.def, when the block first held ha_1 and fa_1.
+Earlier runs: commit 822cf98 placed 34 inv_1, 2 buf_4, 2 tiehi and 2 tielo with 141 fill_4, 10
+fill_2 and 14 fill_1 (448 um of route, 173 vias, signoff routed 10 of 10 items with 96 devices
+matching), and from commit 48fc3ad on the block held xor2_1 and xnor2_1 too (497 um, 190 vias,
+12 of 12 items with 120 devices).
 
 | figure | value |
 |---|---|
 | die | 107.52 x 35.28 um; core 97.92 x 23.52 um, four rows |
-| instances named by block/apc_block.v | 34 inv_1, 2 buf_4, 2 tiehi, 2 tielo |
-| placed by the script | 12 tap_1 (three columns, 48 um apart, in every row), 141 fill_4, 10 fill_2, 14 fill_1 |
-| utilisation | 22.1% of the core (global placement's figure, taps included as fixed) |
-| detailed route | 448 um (Metal2 62, Metal3 169, Metal4 216), 173 vias; 1 violation (a Metal4 recheck) after the router's first iteration, 0 after its second |
+| instances named by block/apc_block.v | 34 inv_1, 2 buf_4, 2 tiehi, 2 tielo, xor2_1, xnor2_1, ha_1, fa_1 |
+| placed by the script | 12 tap_1 (three columns, 48 um apart, in every row), 123 fill_4, 17 fill_2, 24 fill_1 |
+| utilisation | 27.8% of the core (global placement's figure, taps included as fixed) |
+| detailed route | 615 um (Metal2 38, Metal3 291, Metal4 286), 205 vias; 3 violations after the router's first iteration, 0 after its second |
 | OpenROAD's check_power_grid | VDD, VSS, VNW and VPW each in one piece |
-| signoff routed | 10 of 10 items: every drawn row cell used as now drawn, LVS 96 devices match, the kit's DRC finds no violation |
-| wall time | 4.9 s for the whole command (OpenROAD, Magic, KLayout) |
+| signoff routed | 14 of 14 items: every drawn row cell used as now drawn, LVS 164 devices match, the kit's DRC finds no violation |
+| wall time | 13.8 s for `make block` in the CI run (OpenROAD, Magic, KLayout) |
 
 Pictures, made by KLayout in batch mode (scripts/picture.py) in the kit's layer colours; PNG
 files are build output and not committed:
@@ -172,7 +172,7 @@ The pads are the reason for two of those figures. A 0.30 um pad must keep 0.18 u
 gates beside it, so the middle one of three gates in series with no contact between them has no
 room for a pad at all: m5 carries a contact with no wire. Two gates in series (n1 and m4) fit
 with their pads moved 0.085 um apart, and beside m4 that takes 0.055 um more. The area goal
-therefore stays on signoff/pending.
+therefore stays open.
 
 Each gate column joins its NMOS and PMOS pads on Metal1 across the middle band. A, B and CI run
 across the columns on Metal2, between y 2.39 and 3.41 um, with one Via1 on each of their
@@ -195,9 +195,9 @@ run on the layout of commit e2b3c12, with the script of commit 6f3d7fe (15 minut
 
 The extracted cell is faster than its schematic (219.3 against 267.2 ps in S at typ; the
 schematic carries the models' pre-layout junction estimate and 0.5 fF on every inner net), but it
-still misses both aims: S at 2.37 xor2_1 delays against 2.0, CO at 1.60 against 1.5. The slowest S and CO are both A falling with B low and CI high, where x rises through
-two PMOS in series. No output glitches on any single toggle at either corner, which is the aim
-that is met.
+still misses both aims: S at 2.37 xor2_1 delays against 2.0, CO at 1.60 against 1.5. The
+slowest S and CO are both A falling with B low and CI high, where x rises through two PMOS in
+series. No output glitches on any single toggle at either corner, which is the aim that is met.
 
 ## inv_1 beside sg13g2_inv_1
 
@@ -322,18 +322,22 @@ conditional groups, 16 in all, beside a default group for each of the five arcs 
 ### Against the 1 ps deck
 
 The reference is the deck that char used up to commit 8e01b96: a single ramp, `tran 1e-12` to a
-stop time that doubles until every output ends within 0.1% of vdd (1% up to the commit that added
-fa_1, see below). tests/step.test runs both
-decks on every table point of inv_1 and on the middle point and the four corners of every buf_4
-arc, at both corners, and fails at 0.5% in delay or slew or at 2% and 0.2 fJ in energy. Its
-printout in both CI runs of commit b2e2cfa, the largest gaps:
+stop time that doubles until every output ends within a band of vdd, 1% then and 0.1% from
+commit 644b601 on (see below). tests/step.test runs both decks on every table point of inv_1 and on the middle
+point and the four corners of every arc of buf_4, ha_1 and fa_1 (each side state that the tables
+take), at both corners, and fails at 0.5% in delay or slew or at 2% and 0.2 fJ in energy. Its
+printout in the all-core CI run of commit 644b601, the largest gaps:
 
 | cell | corner | delay | slew | energy |
 |---|---|---|---|---|
 | inv_1 | typ | 0.030% | 0.387% | 0.011 fJ |
-| inv_1 | slow | 0.026% | 0.076% | 0.012 fJ |
+| inv_1 | slow | 0.026% | 0.076% | 0.007 fJ |
 | buf_4 | typ | 0.014% | 0.029% | 0.032 fJ |
-| buf_4 | slow | 0.004% | 0.008% | 0.052 fJ |
+| buf_4 | slow | 0.004% | 0.008% | 0.026 fJ |
+| ha_1 | typ | 0.026% | 0.084% | 0.053 fJ |
+| ha_1 | slow | 0.011% | 0.028% | 0.068 fJ |
+| fa_1 | typ | 0.029% | 0.074% | 0.153 fJ |
+| fa_1 | slow | 0.012% | 0.022% | 0.148 fJ |
 
 inv_1's worst slew is its fastest fall into the smallest load (9.41 ps against 9.37 ps), where
 TMAX is 1.25 ps.
@@ -343,8 +347,8 @@ slow, at the smallest slew and load, on energy alone: CI -> CO rise by 6.1% (0.5
 fall by 2.1% (0.30 fJ). The 1 ps deck was at fault. On the twelve runs of A -> S and CI -> CO at
 that point (run outside the repository), CI -> CO rise with A = 1 and B = 0 drew 10.23 fC from
 VDD on the 1% deck, 10.75 fC on the same deck run to 0.1% and to 0.001% of vdd, and 10.68 fC on
-char's deck, whose band is 0.1%. The 1% deck had stopped at 446 ps, before the slow tail of the
-inner nodes. The reference now runs to 0.1%, char's own band; the tolerance is unchanged.
+char's deck, whose band is 0.1%. The 1% deck had stopped at 446 ps, before the supply current
+had died down. The reference now runs to 0.1%, char's own band; the tolerance is unchanged.
 
 Every table of every cell was compared the same way once, outside the repository: the
 build/char tables that `make lib` wrote for commit 8e01b96 (1 ps deck) beside those of a
