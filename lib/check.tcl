@@ -33,7 +33,7 @@ proc apc::check_into {cell cdl folder} {
     magic gds.tcl $cell $folder [file join $folder gds.log]
     set drc [klayout_drc [file join $folder $cell.gds] $cell [file join $folder drc] [file join $folder drc.log]]
     set lvs [file join $folder lvs]
-    magic ext.tcl $cell $lvs [file join $lvs ext.log] {APC_EXT lvs}
+    magic ext.tcl $cell $lvs [file join $lvs ext.log] [list APC_EXT lvs APC_GDS [file join $folder $cell.gds]]
     # The kit's netgen setup knows MOS devices as four-pin subcircuits (X), as Magic writes
     # them; the CDL writes them as M cards, so netgen reads a copy with X cards. The cells
     # that the CDL calls (X cards) come after it, from their own CDL.

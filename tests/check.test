@@ -34,6 +34,13 @@ test check-4 {a planted open gate fails LVS} -body {
     list $code [string match "*LVS mismatch, see build/check/inv_1/lvs/lvs.report" $out]
 } -result {1 1}
 
+test check-4b {Via1 that Magic holds but writes no cut for: LVS reads the GDS and fails, DRC stays clean} -body {
+    set dir [copy_project]
+    plant $dir fa_1_via1_uncut
+    lassign [apc_in $dir check fa_1] code out
+    list $code [string match "apc check fa_1: DRC clean; LVS mismatch*" $out]
+} -result {1 1}
+
 test check-5 {a DRC report: counts by rule, rules in name order} -body {
     apc::drc_count [list [file join $root tests cases drc_report.lyrdb]]
 } -result {M1.a 1 M1.b 2}

@@ -20,7 +20,8 @@ of the kit's sg13g2_xor2_1 in the xorunit bench.
     tclsh apc.tcl char CELL -verify  the committed Liberty held to its stamp and a re-simulated sample
     tclsh apc.tcl views CELL         GDS, LEF, extracted netlist with parasitic capacitance, Verilog
                                      with a specify block from the committed typ Liberty (views/lib)
-    tclsh apc.tcl check CELL         the kit's DRC (run_drc.py --no_density), then netgen LVS
+    tclsh apc.tcl check CELL         the kit's DRC (run_drc.py --no_density), then netgen LVS on
+                                     the netlist that Magic extracts from the same GDS
     tclsh apc.tcl block              OpenROAD places and routes block/apc_block.v on our rows (taps,
                                      power grid, fill), Magic writes its GDS: build/block/
     tclsh apc.tcl help               the commands; 'help CMD' for one

@@ -184,6 +184,12 @@ diffusions (y 1.36 and 3.80 um), over the VSS and VDD contacts, which sit low an
 this wide the inner ring strips would lie more than 6.00 um from a Cont along the Activ (LU.d,
 LU.d1), so each inner strip has a contact in the break.
 
+fa_1's first drawing had Via1 of 0.19 um on those columns. `apc.tcl check` matched it, because it
+extracted the .mag, in which Magic joins the two metals, while signoff's lvs found the columns
+cut off from A, B and CI: Magic writes no Via1 cut into the GDS for a contact narrower than
+0.20 um. The Via1 are 0.20 um now, and `apc.tcl check` extracts the GDS that its DRC reads
+(tests/check.test, check-4b, plants 0.19 um Via1 in a copy: LVS mismatch, DRC clean).
+
 `tclsh benches/fastudy/run.tcl` runs the extracted fa_1 through the same 24 toggles as the
 candidates, beside the extracted xor2_1 as the unit (92.4 ps at typ, 147.5 ps at slow). From its
 run on the layout of commit e2b3c12, with the script of commit 6f3d7fe (15 minutes on one core):
