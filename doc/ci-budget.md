@@ -32,6 +32,9 @@ b2e2cfa. tests/step.test is most of the growth: with fa_1 and ha_1 it runs char'
 the 1 ps deck on 480 transients more than before (below), each on both decks. The tests run one file after another;
 step.test alone runs its cells and corners side by side.
 
+From commit 38ac08e on, check.test has one more whole `apc.tcl check` (check-4b, on fa_1), which
+the runs above predate; one check of fa_1 took 28.8 s on one core (fa_1 and ha_1, below).
+
 `make verify` alone, in the clones after those runs: 88.1 s wall and 238.8 s CPU on all cores,
 141.4 s wall and 232.6 s CPU under `taskset -c 0,1`. fa_1 is 121 s CPU of it.
 
