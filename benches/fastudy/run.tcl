@@ -28,7 +28,6 @@ set settle_band 0.01
 # the row and the area goal (fa_1.area_um2, 48.95 um2)
 set site 0.48
 set ends 1.9
-set height 5.88
 set max_sites 17
 
 # our aims, in xor2_1 delays
@@ -57,16 +56,12 @@ proc estimate {cdl cell} {
     return [list $devices [expr {int(ceil(($columns * $site + $ends) / $site - 1e-9))}]]
 }
 
-# {devices sites} of a drawn cell: MOS cards of its extracted netlist, width from FIXED_BBOX
+# {devices sites} of a drawn cell: MOS cards of its extracted netlist, width from its layout
 proc drawn_size {cell netlist} {
-    global site height
+    global site
     set devices [regexp -all -line {^X\S*\s.*\ssg13_lv_[np]mos\s} [apc::read_text $netlist netlist]]
-    set mag [apc::path cells $cell $cell.mag]
-    if {![regexp {FIXED_BBOX\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} [apc::read_text $mag layout] - x0 y0 x1 y1]} {
-        error "$mag has no FIXED_BBOX"
-    }
-    set sites [expr {round(($x1 - $x0) * $height / ($y1 - $y0) / $site)}]
-    return [list $devices $sites]
+    lassign [apc::mag_size [apc::path cells $cell $cell.mag]] width
+    return [list $devices [expr {round($width / $site)}]]
 }
 
 # --- the toggles ---
