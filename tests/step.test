@@ -1,6 +1,7 @@
 # char's deck (ramps in ten pieces, TMAX from a guess of the output slew, the stop rule) held to
 # the 1 ps reference deck: every table point of inv_1, the middle point and the four corners of
-# every arc of buf_4, ha_1 and fa_1 (each side state that its tables take), both corners. Delay and slew within 0.5%, energy within 2% or 0.2 fJ.
+# every arc of buf_4, ha_1 and fa_1 (each side state that its tables take), both corners. Delay
+# and slew within 0.5%, energy within 2% or 0.2 fJ.
 source [file join [file dirname [info script]] common.tcl]
 
 set tolerance {delay {0.005 0} slew {0.005 0} energy {0.02 0.0002}}
