@@ -83,7 +83,7 @@ reckoning that would show it.
    * - 3
      - Liberty keeps only the slowest side state, so hold analysis is optimistic
      - Held by reasoning: Cout1 = (I1^I2^I3^I4) ? I5 : I4 is one mux delay from I4 with the select settled, three levels with it switching; a table of the slowest state gives both.
-     - Not built yet: ``command:char:fastest_state`` carries the rule.
+     - Built: every arc with two or more side states of a sense gets conditional timing groups, each within 5% or 2 ps of its fastest state at the middle point and the four table corners, and a default group, the slowest of all, last (Results, section Conditional timing groups). ``tests/groups.test`` holds the rule and the grouping; ``tests/sta.test`` runs OpenSTA through fa_1's A -> CO, where max takes the slowest group, min the fastest, and case analysis on B and CI leaves exactly one group enabled.
 
 Review of the plan's changes
 ----------------------------
@@ -100,13 +100,13 @@ review's numbering). Open parts stand as rows of signoff/pending.
      - covered by
    * - R1
      - splitting every multi-state arc doubles the timing groups and breaks the 2-core budget
-     - Open in part. fa_1 is the first cell with multi-state arcs; ``char -search`` writes how far apart the states of each arc and sense lie at the middle point and the four table corners, and for fa_1 (Results, section fa_1's side states) the rule would split eight of its nine arc-senses, 22 timing groups against the 12 it has now. The rule itself comes with the conditional timing groups, ``command:char:fastest_state``, and cmp42_1's count with its cell.
+     - The search splits an arc and sense only where its states differ by more than 5% and more than 2 ps at the middle point or a table corner (``tests/groups.test``, groups-1 to groups-3). Counted: fa_1 has 17 conditional groups from 18 side states and 22 timing groups in all against 12 before, and the same rule on the kit's own conditional tables gives 38 groups from 41 states. The CI budget, section Timing groups, extrapolates to cmp42_1 and cmp62_1: cmp62_1 is out of reach at that rate, so its group count and the sample of ``char -verify`` stand in its cell's row of signoff/pending, and cmp42_1's count comes with its cell.
    * - R2
      - with stamps on the inputs only, a hand-edited table passes CI
      - Each stamp holds the sha256 of the Liberty cell group as char wrote it, and ``char -verify`` fails on a committed group whose text differs. ``tests/stamp.test`` applies tests/faults/lib_typ_inv_1_cell_rise.patch (one cell_rise value of inv_1 raised 4.9%) to a copy of views/lib and expects -verify to fail naming the liberty part and ``make lib``.
    * - R3
      - one fastest-state group does not give the minimum for hold
-     - Open: comes with ``command:char:fastest_state``, with the test on the kit's sg13g2_a21oi_2 tables (the minimum over the written groups within 5% of the minimum over all states).
+     - ``tests/groups.test`` (groups-9 to groups-11) reads sg13g2_a21oi_2's B1 -> Y tables from the kit's typ Liberty. A group of the state fastest at the middle point alone is 9.6% optimistic at slew 2.51 ns and 0.001 pF (cell_fall), and the rule gives three groups, whose least lies within 5% of the least over all states at every point of the four tables, whichever order the states come in.
    * - R4
      - the tap distance left out the via stack and the staggered taps
      - The block places its taps at 48 um in every row, at the same x in every row (The row template, section The block), and The row template, section Tap distance, reckons the IR drop and electromigration over the whole feed path: rail, branch, Via1 to Via3 cuts. ``tests/template.test`` (template-6) holds the narrowest element of that path under its bound at the template's tap pitch.
@@ -128,7 +128,7 @@ The findings of the review of the plan's changes after the second landing (R5 to
      - ``tests/step.test`` holds every table point of inv_1 and the middle point and four corners of every buf_4 arc, at typ and slow, to the 1 ps reference deck within 0.5% in delay and slew and within 2% or 0.2 fJ in energy. The sample of ``char -verify`` holds energy to 2% or 0.2 fJ. The stop rule as first planned left 1.7 fJ of buf_4's 18.5 fJ (9%) when its inner node was still charging, so the rule also waits for the supply current less the load's to fall under 1 uA (Results, section Characterisation).
    * - R6
      - a faster-start table in a ``when`` group would serve setup too
-     - Open: comes with ``command:char:fastest_state``.
+     - Every group's tables start from the DC operating point; char has no other start. ``tests/sta.test`` (sta-10) sets B and CI by case analysis in each of A -> CO's states, and OpenSTA times the path with exactly that state's group, for max and min. The history effect is measured by benches/history and written as an early derate for hold in Results, section Input history.
    * - R7
      - multiplexer Couts glitch on single toggles
      - Open: comes with cmp62_1 and cmp52_1.

@@ -261,7 +261,7 @@ proc apc::publish {tmp target} {
     file delete -force $tmp
 }
 
-foreach part {run lef netlist cli views check char stamp liberty block bench} {
+foreach part {run lef netlist cli views check char groups stamp liberty block bench} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

@@ -651,6 +651,7 @@ proc apc::tables {cell entry corner runs results} {
     variable slews
     variable middle
     variable edge_ns
+    set grouping [groups_of $cell]
     set vdd [dict get $corner vdd]
     set loads [loads_of $entry]
 
@@ -716,16 +717,15 @@ proc apc::tables {cell entry corner runs results} {
         set all [lmap state [dict get $arc states] {lindex $state 0}]
         set tables [dict merge $tables [worst_tables $cell $arc $figures $all]]
 
-        # An arc whose sense depends on the side inputs (an XOR's) also gets one group for each
-        # sense, with the states that give it as its condition, as the kit's XOR cells have.
-        if {[dict get $tables sense] eq "non_unate"} {
-            set groups {}
-            dict for {sense group} [sense_groups $arc] {
-                set vectors [lmap state $group {lindex $state 0}]
-                lappend groups [dict create sense ${sense}_unate when $vectors \
-                    {*}[worst_tables $cell $arc $figures $vectors]]
-            }
-            dict set tables groups $groups
+        # Conditional groups where the states of the arc differ (apc::state_groups), and one for
+        # each sense of an arc whose sense depends on the side inputs (an XOR's), as the kit's XOR
+        # cells have. Each takes the worst of its own states, the default above the worst of all.
+        set groups [arc_groups $arc $grouping]
+        if {[llength $groups] > 1} {
+            dict set tables groups [lmap pair $groups {
+                lassign $pair sense vectors
+                dict create sense ${sense}_unate when $vectors {*}[worst_tables $cell $arc $figures $vectors]
+            }]
         }
         lappend arcs $tables
     }
@@ -823,12 +823,21 @@ proc apc::cmd_char {args} {
 
 # The committed side states of a cell, or none.
 proc apc::states_of {cell} {
+    return [committed_states $cell states]
+}
+
+# The committed timing groups of a cell {input,output {{vector ...} ...}}, or none.
+proc apc::groups_of {cell} {
+    return [committed_states $cell groups]
+}
+
+proc apc::committed_states {cell name} {
     set file [path cells $cell states.tcl]
     if {![file exists $file]} {
         return {}
     }
-    if {[catch {read_variable $file states} message]} {
-        refuse [string range $message 5 end]
+    if {[catch {read_variable $file $name} message]} {
+        refuse "[string range $message 5 end]; run tclsh apc.tcl char $cell -search"
     }
     return $message
 }
@@ -890,20 +899,27 @@ proc apc::read_tables {file} {
     return [read_variable $file tables]
 }
 
-# The side-state search (design review L5), at typ: every sensitising state of each arc with more
-# than one at the middle point, the three slowest again at the four table corners, and each state
-# that is slowest anywhere, by delay or slew, for either output edge, is kept. Writes
-# cells/CELL/states.tcl, which is committed; the tables take the worst over those states.
+# The side-state search (design review L5 and R1), at typ: every sensitising state of each arc
+# with more than one of a sense, at the middle point and the four table corners. The states of
+# each sense are grouped (apc::state_groups), and each state that is slowest in its group
+# anywhere, by delay or slew, for either output edge, is kept. Writes cells/CELL/states.tcl,
+# which is committed; each group's tables take the worst over its kept states.
 proc apc::search {cell entry} {
     if {![llength [searched_arcs $entry]]} {
         refuse "$cell has no arc with more than one side state of a sense, so there is nothing to search"
     }
     set tmp [scratch [path build char $cell search]]
-    set kept [search_states $cell $entry [extract $cell $tmp] $tmp]
-    set lines [list "# $cell: side states kept by tclsh apc.tcl char $cell -search (typ; every state at the" \
-        "# middle point, the three slowest at the four table corners). Generated; do not edit." "set states \{"]
+    lassign [search_states $cell $entry [extract $cell $tmp] $tmp] kept grouping
+    set lines [list "# $cell: side states and timing groups from tclsh apc.tcl char $cell -search (typ; every" \
+        "# state at the middle point and the four table corners). Generated; do not edit." \
+        "# states: those the tables take, each slowest in its group somewhere. groups: each group's" \
+        "# states, within 5% or 2 ps of one another." "set states \{"]
     dict for {key vectors} $kept {
         lappend lines "    $key [list $vectors]"
+    }
+    lappend lines "\}" "set groups \{"
+    dict for {key groups} $grouping {
+        lappend lines "    $key [list $groups]"
     }
     lappend lines "\}"
     set f [open [path cells $cell states.tcl] w]
@@ -933,7 +949,7 @@ proc apc::search_states {cell entry netlist folder} {
     set last [expr {[llength $slews] - 1}]
     set corners [list [list 0 0] [list 0 $last] [list $last 0] [list $last $last]]
 
-    # Rank at the middle point.
+    # Every state at the middle point
     set runs {}
     foreach arc $wide {
         foreach state [dict get $arc states] {
@@ -942,61 +958,42 @@ proc apc::search_states {cell entry netlist folder} {
     }
     set ranked [search_session $cell $entry $netlist $corner $runs [file join $folder rank]]
 
-    # Confirm the three slowest of each arc and sense at the four table corners.
+    # Every state again at the four table corners
     set runs {}
     foreach arc $wide {
-        set key [dict get $arc input],[dict get $arc output]
-        dict for {sense group} [sense_groups $arc] {
-            set vectors [lmap state $group {lindex $state 0}]
-            set order [lsort -real -decreasing -index 1 [lmap {vector points} [dict get $ranked $key] {
-                expr {$vector in $vectors ? [list $vector [tcl::mathfunc::max {*}[lmap {edge figures} [dict get $points middle] {lindex $figures 0}]]] : [continue]}
-            }]]
-            foreach pair [lrange $order 0 2] {
-                set state [lsearch -inline -index 0 -exact $group [lindex $pair 0]]
-                lappend runs {*}[arc_runs $entry $arc $state $corners [llength $runs]]
-            }
+        foreach state [dict get $arc states] {
+            lappend runs {*}[arc_runs $entry $arc $state $corners [llength $runs]]
         }
     }
     set confirmed [search_session $cell $entry $netlist $corner $runs [file join $folder confirm]]
 
-    # How far apart the states lie, for sizing the conditional groups. At the corners only the
-    # three slowest of a sense were run.
+    # Spread, groups and the states the tables take, for each sense
     set rows {}
-    foreach arc $wide {
-        set key [dict get $arc input],[dict get $arc output]
-        dict for {sense group} [sense_groups $arc] {
-            set vectors [lmap state $group {lindex $state 0}]
-            set both [dict create]
-            dict for {vector points} [dict get $confirmed $key] {
-                if {$vector in $vectors} {
-                    dict set both $vector [dict merge [dict get $ranked $key $vector] $points]
-                }
-            }
-            lappend rows [list $key $sense [dict size $both] [state_spread $both]]
-        }
-    }
-    set f [open [file join $folder spread.md] w]
-    puts -nonewline $f [spread_table $rows]
-    close $f
-
-    # Keep, for each sense, the slowest at the middle point among its states, and at each corner
-    # among its three.
     set kept [dict create]
+    set grouping [dict create]
     foreach arc $wide {
         set key [dict get $arc input],[dict get $arc output]
         set states {}
         dict for {sense group} [sense_groups $arc] {
             set vectors [lmap state $group {lindex $state 0}]
-            foreach measured [list [dict get $ranked $key] [dict get $confirmed $key]] {
-                set mine [dict filter $measured script {vector -} {expr {$vector in $vectors}}]
-                foreach vector [slowest_states $mine] {
-                    if {$vector ni $states} { lappend states $vector }
+            set both [dict create]
+            foreach vector $vectors {
+                dict set both $vector [dict merge [dict get $ranked $key $vector] [dict get $confirmed $key $vector]]
+            }
+            lappend rows [list $key $sense [dict size $both] [state_spread $both]]
+            foreach members [state_groups $both] {
+                dict lappend grouping $key $members
+                foreach vector [slowest_states [dict filter $both script {vector -} {expr {$vector in $members}}]] {
+                    lappend states $vector
                 }
             }
         }
         dict set kept $key $states
     }
-    return $kept
+    set f [open [file join $folder spread.md] w]
+    puts -nonewline $f [spread_table $rows]
+    close $f
+    return [list $kept $grouping]
 }
 
 # One search session: {input,output {vector {point {edge {delay slew}}}}}, point "middle" or "i,j".

@@ -183,8 +183,11 @@ proc apc::liberty_cell {cell entry area tables} {
             lappend lines "      max_capacitance : [number $max_load];"
         }
         foreach arc $arcs {
-            # The conditional groups of a non-unate arc first, then the default: the worst of all.
+            # The conditional groups first, then the default: the worst of all
             set groups [expr {[dict exists $arc groups] ? [dict get $arc groups] : {}}]
+            if {[llength $groups]} {
+                check_groups $entry [dict get $arc input] $pin $groups
+            }
             lappend groups [dict remove $arc groups]
             foreach group $groups {
                 lappend lines {*}[timing_group [dict get $arc input] $group [dict get $tables slews] $loads $max_load]

@@ -6,7 +6,7 @@ namespace eval apc {
     variable stamp_parts {netlist models osdi ngspice char states liberty}
 
     # char's own sources, whose change calls for make lib.
-    variable char_sources {lib/char.tcl lib/liberty.tcl scripts/liberty.tcl}
+    variable char_sources {lib/char.tcl lib/groups.tcl lib/liberty.tcl scripts/liberty.tcl}
 
     # The sample: the middle point and the two diagonal corners of the 7 x 7 index, {i j}.
     variable sample_points {{3 3} {0 0} {6 6}}

@@ -214,14 +214,14 @@ test char-12 {the score: median and worst error, unequal values in both orders, 
         [refusal {apc::score {1 2} {1}}] [refusal {apc::score {1} {0}}]
 } -result {{3.333 10.000 0.000} {3.226 -9.091 0.000} {3.226 -9.091 2.000} {apc: a score needs two lists of one length, not 2 and 1} {apc: a kit value of 0 has no relative error}}
 
-test char-13 {the search on the kit's mux2_1 (signoff extract): A0 and A1 ranked, S (one state of each sense) not} -setup {
+test char-13 {the search on the kit's mux2_1 (signoff extract): A0 and A1 ranked and each split in two groups, S (one state of each sense) not} -setup {
     set run [makeDirectory search]
     exec sh -c {cd "$1" && signoff extract signoff/apc.toml sg13g2_mux2_1 -j 1 --out "$2/signoff" --to "$2"} - $root $run
 } -body {
     set entry {kind logic inputs {A0 A1 S} outputs X function {X {S ? A1 : A0}} drive 1 symmetry {X Y} about mux}
-    set kept [apc::search_states sg13g2_mux2_1 $entry [file join $run sg13g2_mux2_1.spice] $run]
-    list [dict keys $kept] [dict map {key vectors} $kept {llength $vectors}]
-} -result {{A0,X A1,X} {A0,X 2 A1,X 2}}
+    lassign [apc::search_states sg13g2_mux2_1 $entry [file join $run sg13g2_mux2_1.spice] $run] kept grouping
+    list [dict keys $kept] [dict map {key vectors} $kept {llength $vectors}] [dict map {key groups} $grouping {llength $groups}]
+} -result {{A0,X A1,X} {A0,X 2 A1,X 2} {A0,X 2 A1,X 2}}
 
 # Design review L5: at the four corners of the table, char's tables of xor2_1 (typ) beside a run
 # of every side state there. The default group is the slowest state at every corner point and

@@ -71,12 +71,20 @@ recomputes the stamp and fails on any difference, naming the part and `make lib`
 re-simulates the middle point and both ends of the diagonal of every timing group, the pin
 capacitance and the leakage, and holds the committed values to 1% or 0.5 ps (energy 2% or
 0.2 fJ). `make release` rebuilds every table from clean and runs signoff on
-signoff/release.toml, which adds [[rebuilt]] over views/lib to the everyday configuration. An
-arc with more than one side state needs cells/CELL/states.tcl, which
-`tclsh apc.tcl char CELL -search` writes and which is committed; the search also writes
-build/char/CELL/search/spread.md, how far apart each arc's states lie at the middle point and
-the table's corners. Results (doc/) has the figures
-and how each is measured.
+signoff/release.toml, which adds [[rebuilt]] over views/lib to the everyday configuration.
+
+An arc with more than one side state of a sense needs cells/CELL/states.tcl, which
+`tclsh apc.tcl char CELL -search` writes and which is committed. The search simulates every
+such state at the middle point and the four corners of the table and groups them: within a group
+the slowest and the fastest differ by at most 5% or 2 ps at each of those points, for both edges,
+in delay and in slew. Each group becomes a timing group with a `when` and an `sdf_cond` that
+cover exactly its states and the tables of its slowest state, from the DC operating point. A
+default group without a `when`, the slowest of all, comes last. Static timing then takes the
+slowest for setup and, for hold, a group within 5% or 2 ps of the fastest state; under case
+analysis on the side inputs exactly one group stays enabled (tests/sta.test). Where every state
+falls in one group the arc keeps one group with no `when`. The search also writes
+build/char/CELL/search/spread.md, how far apart each arc's states lie at those points. Results
+(doc/) has the figures and how each is measured.
 
 ## How to add a cell
 

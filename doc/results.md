@@ -270,10 +270,10 @@ side-state search (below).
 
 Every arc of fa_1 has two side states of each sense: A -> S is positive with B = CI and negative
 with B != CI, and A -> CO is positive in both states with B != CI. `tclsh apc.tcl char fa_1
--search` ranks them at typ on the extracted netlist and keeps every state that is slowest at the
-middle point or a table corner, by delay or slew, for either output edge. For fa_1 it kept all
-of them (cells/fa_1/states.tcl, written by the run on the layout of commit e2b3c12, 3 minutes on
-one core), so its tables take the worst of both states of each sense at every point.
+-search` simulates each of them at typ on the extracted netlist, at the middle point and the four
+corners of the table, groups them (below), and keeps every state that is slowest in its group at
+one of those points, by delay or slew, for either output edge. For fa_1 it kept all of them
+(cells/fa_1/states.tcl, from the run on the layout of commit e2b3c12, 2 min 21 s on one core).
 
 The search also writes how far apart the states lie (build/char/fa_1/search/spread.md), the
 slowest against the fastest in percent of the slowest and in ps, at the middle point (slew and
@@ -319,11 +319,45 @@ load index 3) and the four corners of the index (i,j: slew index i, load index j
 | CI -> CO | positive | fall | slew | 2 | 0.7% (1.4 ps) | 10.3% (3.2 ps) | 0.0% (0.3 ps) | 10.6% (9.6 ps) | 0.0% (0.1 ps) |
 
 Within a sense the states differ most on S's positive arcs, up to 35.0% (167 ps) in A -> S fall
-delay at the longest slew and smallest load. Under the rule that two states may share a timing
-group when they lie within 5% or 2 ps of each other at all five points, B -> CO is the only arc
-and sense whose two states may share one group. The other eight would each be written as two
-conditional groups, 16 in all, beside a default group for each of the five arcs that has them:
-22 timing groups where fa_1's Liberty has 12 now.
+delay at the longest slew and smallest load.
+
+### Conditional timing groups
+
+Hold analysis needs an arc's fastest state and setup its slowest, and which state is fastest can
+change across the table. So the search groups the states of each arc and sense: within a group
+the slowest and the fastest lie at most 5% of the slowest, or 2 ps, apart at the middle point and
+the four table corners, for both output edges, in delay and in slew. The states are taken
+slowest first (by delay at the middle point) and each joins the first group it fits, or starts
+one. Every group is written as a timing group and an internal_power group whose `when` and
+`sdf_cond` cover exactly its states, with the worst of its states' tables; a default group with
+no `when`, the worst of all states, comes last for tools that ignore conditions. An arc whose
+states all fall in one group keeps one group without a `when`. The Liberty writer refuses a
+`when` that covers no state of the arc, a state in two groups and a state in none.
+
+fa_1's groups, from the search above:
+
+| arc | side states | groups | timing groups written |
+|---|---|---|---|
+| A -> S, B -> S, CI -> S | 4 each (2 a sense) | 4 each | 5 each |
+| A -> CO, CI -> CO | 2 each | 2 each | 3 each |
+| B -> CO | 2 | 1 | 1 |
+| all six arcs | 18 | 17 | 22 (12 before) |
+
+Every table starts from the DC operating point, the only start char has, so a group serves
+min and max alike. The faster start after a recent toggle is given as an early derate for hold
+(Input history, below).
+
+A single group of the state fastest at the middle point would not do. On the kit's own
+sg13g2_a21oi_2, B1 -> Y, the state fastest at the middle point (`!A1 & !A2`, 339.4 ps cell_fall)
+gives 119.8 ps at slew 2.51 ns and 0.001 pF, where `!A1 & A2` gives 109.2 ps, so that group would
+be 9.6% optimistic there. The rule puts the three states in three groups, and the least over the
+groups then equals the least over the states at every point of the four tables
+(tests/groups.test, groups-9 and groups-10, on the kit's typ Liberty).
+
+The rule splits nearly every state of a small cell. Over the kit's own conditional tables (every
+arc and sense of the typ Liberty's combinational cells with two or more `when` groups) it makes
+38 groups of 41 states in 15 arc-senses (groups-12), and of fa_1's 18 states 17. The CI budget,
+section Timing groups, takes that rate to cmp42_1 and cmp62_1.
 
 ### Against the 1 ps deck
 
