@@ -33,6 +33,8 @@ of the kit's sg13g2_xor2_1 in the xorunit bench.
     tclsh benches/inv1_vs_kit/bench.tcl        inv_1 beside sg13g2_inv_1 at typ
     tclsh benches/xorstudy/run.tcl             the XOR candidates that chose xor2_1's circuit
     tclsh benches/fastudy/run.tcl              the full-adder candidates that chose fa_1's circuit
+    tclsh benches/history/run.tcl              states with a floating or weak inner net, from the DC point and
+                                               after a recent opposite edge: the early derate for hold
 
 A bad call (unknown cell, missing .mag or CDL, a garbled CDL, a corner other than typ and slow)
 prints one line and exits 2 with nothing written. A garbled CDL includes a parameter that is no

@@ -402,6 +402,121 @@ capacitance and leakage to 1%. inv_1 gives 23 values a corner, xor2_1 117. In `m
 the CI runs of commit b2e2cfa every sampled value equalled the committed one to the Liberty's six
 digits, because both come from the same deck and netlist.
 
+## Input history: an early derate for hold
+
+Every Liberty timing group keeps the start from the DC operating point, the slower one, because
+a group has one table for min and max and exactly one group is enabled under case analysis or a
+tie cell on a side input, so no faster group could stand in for hold (signoff's arcs check
+expects the DC start too). A state in which an inner net floats, or is held only at a threshold,
+is faster after a recent toggle than from the DC point, because the net still holds the level
+the last state left on it. Hold checks therefore take that gap as an early derate.
+
+`tclsh benches/history/run.tcl` finds those states and measures them. A switch-level pass over
+each cell's schematic (cells/CELL/CELL.cdl) takes every input vector and marks the nets that no
+path of ON devices ties firmly to VDD or VSS. A net that no path reaches is floating, and one
+reached only through a device that passes its level badly (a PMOS passing a low, an NMOS a high)
+is weak. Inner stages are handled by repeating the pass until the gate levels stop changing. In
+xor2_1 at A = B = 1, for example, MN4 and MN5 are both off, so none_n floats, and aoi_p sits
+between PMOS devices that are off towards VDD and on towards X = 0, so it is only pulled down to
+a threshold (weak low). inv_1 and buf_4 have no such net in any vector. The other four cells
+have one in every arc, state and input edge:
+
+| cell | arcs | states (arc, side inputs) | cases (state, input edge) |
+|---|---|---|---|
+| xor2_1 | 2 | 4 | 8 |
+| xnor2_1 | 2 | 4 | 8 |
+| ha_1 | 4 | 6 | 12 |
+| fa_1 | 6 | 18 | 36 |
+
+Each case is simulated on the netlist that `signoff extract` writes, at typ and slow, at the
+smallest point of the index (slew 0.0186 ns, load 0.001 pF) and the middle one (slew 0.3294 ns,
+load 0.0648 pF times the drive), twice: once from the DC point of the start vector, and once
+starting at the end vector with the input ending the opposite edge 1 ns before the measured
+edge begins. Inputs are straight ramps of slew / 0.6 as in char, delays are taken at 50% and
+slews from 20% to 80%, and the step is a fixed 1 ps. On the xor2_1 case below, 0.5 ps and
+0.25 ps moved both ratios by 0.0001 (run outside the repository), which rules out step
+error. Counting the 1 ns from the start of the opposite edge did not work at slow. In the
+bench's first run, which counted that way, xor2_1's X was still at 0.50 V when the measured edge
+began at the middle point, and its 80% crossing never came.
+
+The figures are from the run at commit 81ffd60 (build/history/report.md). The bench ran in
+319 s with three sessions at once, 842 s of sessions in all, fa_1's two taking 305 s and 314 s.
+The independent run of Simulation notes (History) found, for xor2_1 `when "B"` A -> X at the
+smallest point at typ, X rising 6.4% sooner with a 10.8% shorter rise_transition after A had
+toggled 1 ns before. The bench gives 6.1% and 9.8% for the same case (39.02 ps against 36.65 ps
+in delay, 32.59 ps against 29.41 ps in slew). There, aoi_p starts the edge at 0.189 V from the
+DC point and at 0.410 V after the toggle, because it has not yet leaked down to its threshold,
+and the PMOS pull-up reaches X sooner. At the middle point the same case gives 1.9%.
+
+All 32 states measured show a ratio history / DC under 0.99 in delay or slew at some point. The
+table gives, for each, the least ratio over both input edges, both points and both corners, with
+where it occurs (corner, input -> output edge, slew index, load index). The middle point needs
+care. When the measured edge began, the output of 43 of the 128 history runs at slow and 14 of
+the 128 at typ was still more than 1% of vdd from its level (up to 218 mV at slow), because at
+that load the output's own slew (up to 0.83 ns at slow) is not over 1 ns after the input's ramp.
+Those figures hold the unfinished output swing as well as the inner nets. The column "delay,
+settled" is the least over the points whose output was within 1% of vdd, which isolates the
+inner nets. Of the 32 states, 31 are under 0.99 there too (ha_1 B -> CO with A = 1 is not).
+
+| cell | arc | state | delay | slew | delay, settled | floating or weak, input low | floating or weak, input high |
+|---|---|---|---|---|---|---|---|
+| xor2_1 | A -> X | B = 0 | 0.9073 (slow, fall -> fall, 3,3) | 0.9999 (typ, rise -> rise, 3,3) | 0.9725 (slow, rise -> rise, 0,0) | both_n floating | both_n weak high |
+| xor2_1 | A -> X | B = 1 | 0.8519 (slow, rise -> fall, 3,3) | 0.9022 (typ, fall -> rise, 0,0) | 0.9363 (slow, fall -> rise, 0,0) | none_n weak high | aoi_p weak low, none_n floating |
+| xor2_1 | B -> X | A = 0 | 0.9018 (slow, fall -> fall, 3,3) | 1.0000 (typ, rise -> rise, 0,0) | 0.9801 (slow, fall -> fall, 0,0) | both_n floating | none_n weak high |
+| xor2_1 | B -> X | A = 1 | 0.8419 (slow, rise -> fall, 3,3) | 0.9925 (typ, rise -> fall, 0,0) | 0.9526 (typ, fall -> rise, 0,0) | both_n weak high | aoi_p weak low, none_n floating |
+| xnor2_1 | A -> Y | B = 0 | 0.8512 (slow, rise -> fall, 3,3) | 0.9051 (typ, fall -> rise, 0,0) | 0.9335 (slow, fall -> rise, 0,0) | na weak high | aoi_p weak low, na floating |
+| xnor2_1 | A -> Y | B = 1 | 0.9053 (slow, fall -> fall, 3,3) | 0.9998 (typ, rise -> rise, 3,3) | 0.9579 (slow, rise -> rise, 0,0) | nb floating | nb weak high |
+| xnor2_1 | B -> Y | A = 0 | 0.8443 (slow, rise -> fall, 3,3) | 0.9962 (typ, rise -> fall, 0,0) | 0.9757 (typ, rise -> fall, 0,0) | na weak high | nb floating |
+| xnor2_1 | B -> Y | A = 1 | 0.8963 (slow, fall -> fall, 3,3) | 0.9998 (typ, fall -> fall, 3,3) | 0.9630 (typ, rise -> rise, 0,0) | aoi_p weak low, na floating | nb weak high |
+| ha_1 | A -> S | B = 0 | 0.9109 (slow, fall -> fall, 3,3) | 1.0000 (typ, rise -> rise, 3,3) | 0.9842 (slow, rise -> rise, 0,0) | both_n floating, co_p floating | both_n weak high |
+| ha_1 | A -> S | B = 1 | 0.8523 (slow, rise -> fall, 3,3) | 0.9428 (slow, fall -> rise, 0,0) | 0.9421 (typ, fall -> rise, 0,0) | co_p weak low, none_n weak high | aoi_p weak low, none_n floating |
+| ha_1 | B -> S | A = 0 | 0.9045 (slow, fall -> fall, 3,3) | 1.0000 (slow, fall -> fall, 3,3) | 0.9832 (slow, fall -> fall, 0,0) | both_n floating, co_p floating | co_p weak low, none_n weak high |
+| ha_1 | B -> S | A = 1 | 0.8422 (slow, rise -> fall, 3,3) | 0.9935 (slow, fall -> rise, 0,0) | 0.9493 (typ, fall -> rise, 0,0) | both_n weak high | aoi_p weak low, none_n floating |
+| ha_1 | A -> CO | B = 1 | 0.9303 (slow, fall -> fall, 3,3) | 0.9996 (slow, rise -> rise, 0,0) | 0.9830 (typ, rise -> rise, 0,0) | co_p weak low, none_n weak high | aoi_p weak low, none_n floating |
+| ha_1 | B -> CO | A = 1 | 0.9269 (slow, fall -> fall, 3,3) | 0.9972 (typ, fall -> fall, 0,0) | 0.9990 (slow, fall -> fall, 0,0) | both_n weak high | aoi_p weak low, none_n floating |
+| fa_1 | A -> S | B = 0, CI = 0 | 0.9399 (slow, rise -> rise, 0,0) | 0.9895 (slow, rise -> rise, 0,0) | 0.9399 (slow, rise -> rise, 0,0) | m3 weak high, m4 floating, m5 floating, n1 floating, n2 floating | m5 floating, n1 weak high |
+| fa_1 | A -> S | B = 1, CI = 0 | 0.9750 (typ, fall -> rise, 0,0) | 1.0000 (typ, rise -> fall, 3,3) | 0.9750 (typ, fall -> rise, 0,0) | m4 floating, m5 floating, p4 weak low | m4 weak high, m5 weak high, p1 floating, p2 weak low, p4 floating |
+| fa_1 | A -> S | B = 0, CI = 1 | 0.9796 (slow, rise -> fall, 0,0) | 1.0000 (typ, fall -> rise, 3,3) | 0.9796 (slow, rise -> fall, 0,0) | m4 floating, n1 floating, n2 weak high, p4 weak low, p5 weak low | m4 weak high, p4 floating, p5 floating |
+| fa_1 | A -> S | B = 1, CI = 1 | 0.9401 (slow, fall -> fall, 0,0) | 0.9938 (slow, fall -> fall, 0,0) | 0.9401 (slow, fall -> fall, 0,0) | p1 weak low, p5 floating | p1 floating, p2 floating, p3 weak low, p4 floating, p5 floating |
+| fa_1 | B -> S | A = 0, CI = 0 | 0.9700 (slow, rise -> rise, 0,0) | 0.9945 (slow, fall -> fall, 0,0) | 0.9700 (slow, rise -> rise, 0,0) | m3 weak high, m4 floating, m5 floating, n1 floating, n2 floating | m4 floating, m5 floating, p4 weak low |
+| fa_1 | B -> S | A = 1, CI = 0 | 0.9884 (typ, fall -> rise, 0,0) | 0.9999 (typ, fall -> rise, 0,0) | 0.9884 (typ, fall -> rise, 0,0) | m5 floating, n1 weak high | m4 weak high, m5 weak high, p1 floating, p2 weak low, p4 floating |
+| fa_1 | B -> S | A = 0, CI = 1 | 0.9897 (slow, rise -> fall, 0,0) | 0.9993 (typ, rise -> fall, 0,0) | 0.9897 (slow, rise -> fall, 0,0) | m4 floating, n1 floating, n2 weak high, p4 weak low, p5 weak low | p1 weak low, p5 floating |
+| fa_1 | B -> S | A = 1, CI = 1 | 0.9716 (slow, fall -> fall, 0,0) | 0.9947 (slow, rise -> rise, 0,0) | 0.9716 (slow, fall -> fall, 0,0) | m4 weak high, p4 floating, p5 floating | p1 floating, p2 floating, p3 weak low, p4 floating, p5 floating |
+| fa_1 | CI -> S | A = 0, B = 0 | 0.9400 (slow, rise -> rise, 0,0) | 0.9846 (typ, rise -> rise, 0,0) | 0.9400 (slow, rise -> rise, 0,0) | m3 weak high, m4 floating, m5 floating, n1 floating, n2 floating | m4 floating, n1 floating, n2 weak high, p4 weak low, p5 weak low |
+| fa_1 | CI -> S | A = 1, B = 0 | 0.9935 (slow, rise -> fall, 0,0) | 0.9649 (typ, fall -> rise, 0,0) | 0.9935 (slow, rise -> fall, 0,0) | m5 floating, n1 weak high | m4 weak high, p4 floating, p5 floating |
+| fa_1 | CI -> S | A = 0, B = 1 | 0.9908 (typ, fall -> rise, 0,0) | 0.9567 (typ, rise -> fall, 0,0) | 0.9908 (typ, fall -> rise, 0,0) | m4 floating, m5 floating, p4 weak low | p1 weak low, p5 floating |
+| fa_1 | CI -> S | A = 1, B = 1 | 0.9502 (slow, fall -> fall, 0,0) | 0.9941 (slow, fall -> fall, 0,0) | 0.9502 (slow, fall -> fall, 0,0) | m4 weak high, m5 weak high, p1 floating, p2 weak low, p4 floating | p1 floating, p2 floating, p3 weak low, p4 floating, p5 floating |
+| fa_1 | A -> CO | B = 1, CI = 0 | 0.9647 (slow, fall -> fall, 0,0) | 0.9980 (slow, fall -> fall, 0,0) | 0.9647 (slow, fall -> fall, 0,0) | m4 floating, m5 floating, p4 weak low | m4 weak high, m5 weak high, p1 floating, p2 weak low, p4 floating |
+| fa_1 | A -> CO | B = 0, CI = 1 | 0.9668 (slow, rise -> rise, 0,0) | 0.9983 (slow, rise -> rise, 0,0) | 0.9668 (slow, rise -> rise, 0,0) | m4 floating, n1 floating, n2 weak high, p4 weak low, p5 weak low | m4 weak high, p4 floating, p5 floating |
+| fa_1 | B -> CO | A = 1, CI = 0 | 0.9833 (typ, fall -> fall, 0,0) | 0.9998 (typ, rise -> rise, 0,0) | 0.9833 (typ, fall -> fall, 0,0) | m5 floating, n1 weak high | m4 weak high, m5 weak high, p1 floating, p2 weak low, p4 floating |
+| fa_1 | B -> CO | A = 0, CI = 1 | 0.9843 (slow, rise -> rise, 0,0) | 0.9996 (typ, fall -> fall, 0,0) | 0.9843 (slow, rise -> rise, 0,0) | m4 floating, n1 floating, n2 weak high, p4 weak low, p5 weak low | p1 weak low, p5 floating |
+| fa_1 | CI -> CO | A = 1, B = 0 | 0.9907 (slow, rise -> rise, 0,0) | 0.9709 (slow, rise -> rise, 0,0) | 0.9907 (slow, rise -> rise, 0,0) | m5 floating, n1 weak high | m4 weak high, p4 floating, p5 floating |
+| fa_1 | CI -> CO | A = 0, B = 1 | 0.9895 (typ, fall -> fall, 0,0) | 0.9633 (typ, fall -> fall, 0,0) | 0.9895 (typ, fall -> fall, 0,0) | m4 floating, m5 floating, p4 weak low | p1 weak low, p5 floating |
+
+The derate for hold is the least history / DC delay over every point measured, per cell and
+corner. inv_1 and buf_4 need none (1.0). The slew figures are given for a tool that derates
+transitions as well.
+
+| cell | corner | delay derate | slew | delay, settled points only |
+|---|---|---|---|---|
+| xor2_1 | typ | 0.9392 | 0.9022 | 0.9392 |
+| xor2_1 | slow | 0.8419 | 0.9036 | 0.9363 |
+| xnor2_1 | typ | 0.9368 | 0.9051 | 0.9368 |
+| xnor2_1 | slow | 0.8443 | 0.9083 | 0.9335 |
+| ha_1 | typ | 0.9421 | 0.9429 | 0.9421 |
+| ha_1 | slow | 0.8422 | 0.9428 | 0.9421 |
+| fa_1 | typ | 0.9411 | 0.9567 | 0.9411 |
+| fa_1 | slow | 0.9399 | 0.9613 | 0.9399 |
+| every cell | typ | 0.9368 | 0.9022 | 0.9368 |
+| every cell | slow | 0.8419 | 0.9036 | 0.9335 |
+
+So a library-wide early derate of 0.936 at typ and 0.841 at slow covers every point measured.
+The slow figure is set by xor2_1, xnor2_1 and ha_1 at the middle point, where the output had
+not settled. The inner nets alone need 0.933. fa_1's least ratio at the middle point is 0.981
+(with its outputs up to 33 mV from their level), and its derate comes from the smallest point.
+Only two points of the index were measured. The effect falls as slew and load grow (at the far
+corner the independent run found 0.3%), and it is largest at the smallest point.
+
 ## Our cells beside the kit's, like for like
 
 Both cells by char at typ, the middle point (slew 0.3294 ns, load 0.0648 pF times the drive),
