@@ -175,10 +175,49 @@ Full tables of cmp62_1 fit no CI run at all, which is why CI samples. The sample
 every kept state at three points, and for cmp62_1 that alone could take the whole planned share
 of characterisation in CI (10 core-minutes) several times over. Before cmp62_1 is
 characterised the sample must shrink, for example to the one state that the full tables found
-slowest for each group and point; that count comes with the grouping (review:R1 in
-signoff/pending). In the same way tests/step.test cannot take every later cell's middle point
+slowest for each group and point (Timing groups, below). In the same way tests/step.test cannot take every later cell's middle point
 and corners on the 1 ps deck, which costs about four times char's: for cmp42_1 that would be
 9 to 25 core-minutes a corner, so the compressors need a smaller draw there.
+
+## Timing groups (design-review R1)
+
+The search groups the side states of each arc and sense so that a group spans at most 5% or
+2 ps (Results, section Conditional timing groups). The timing groups of the committed Liberty
+written by `make -j8 lib` for commit 94f16fc, a cell at each corner, and signoff's arcs check on
+them (`signoff run signoff/apc.toml --only liberty,arcs` in the working tree of that commit, all
+cores):
+
+| cell | arcs | side states | timing groups | before the grouping |
+|---|---|---|---|---|
+| inv_1, buf_4 | 1 | 1 | 1 | 1 |
+| xor2_1, xnor2_1 | 2 | 4 | 6 | 6 |
+| ha_1 | 4 | 6 | 8 | 8 |
+| fa_1 | 6 | 18 | 22 | 12 |
+
+Only fa_1 has more than one state of a sense, so only its count grew. signoff's arcs check
+went from 355 to 435 items (the 80 are fa_1's ten new groups, both edges, delay and slew, at
+two corners) and took 16 s wall on all cores. `make -j8 lib` took 14 min 43 s wall and
+37.2 min CPU, fa_1's two sessions again its wall time, since fa_1 already simulated every state
+in full. `char -verify` simulates the same runs as before (each kept state at three points) and
+compares every group; the `make -j8 verify` of that commit took 1 min 0 s wall and 3.1 min CPU.
+
+The rule splits nearly every state of a small cell: 17 groups from fa_1's 18 states, and 38 from
+the 41 states of the kit's own conditional tables (tests/groups.test, groups-12). At that rate,
+about 0.93 groups a state:
+
+| | side states | conditional groups | timing groups with defaults | make lib, full tables of the kept states, a corner |
+|---|---|---|---|---|
+| cmp42_1 | 126 in 21 arc-senses | about 117 | about 138 | 11,500 transients, 96 to 190 core-minutes at 0.5 to 1.0 s each |
+| cmp62_1 | 3,508 in 49 arc-senses | about 3,260 | about 3,310 | 320,000 transients, 7,500 to 12,300 core-minutes at 1.4 to 2.3 s each |
+
+A group needs at least one kept state, whose full tables take 98 transients (49 points, two
+edges). cmp42_1 stays within `make lib` on all cores, and its sample in CI (each kept state at
+three points and both edges, about 700 transients a corner) is about 6 to 12 core-minutes for
+both corners. cmp62_1 is out of reach at that rate, both for `make lib` and for signoff's arcs
+check, which simulates every group. Its count has to come down before it is characterised, for
+example by grouping over the states of the inputs that share a stage with the arc's input only,
+and that stands in cell:cmp62_1's row of signoff/pending. cmp42_1's own count is measured when it
+is drawn.
 
 ## Abutment (design-review B5)
 
