@@ -211,9 +211,10 @@ about 0.93 groups a state:
 | cmp62_1 | 3,508 in 49 arc-senses | about 3,260 | about 3,310 | 320,000 transients, 7,500 to 12,300 core-minutes at 1.4 to 2.3 s each |
 
 A group needs at least one kept state, whose full tables take 98 transients (49 points, two
-edges). cmp42_1 stays within `make lib` on all cores, and its sample in CI (each kept state at
-three points and both edges, about 700 transients a corner) is about 6 to 12 core-minutes for
-both corners. cmp62_1 is out of reach at that rate, both for `make lib` and for signoff's arcs
+edges). cmp42_1 stays within `make lib` on all cores, but its sample in CI (each kept state at
+three points and both edges, about 700 transients a corner) takes 12 to 23 core-minutes for both
+corners, more than the 10 core-minutes planned for characterisation in CI and above the upper
+end of the reckoning in the section above, which took one to three states a sense. cmp62_1 is out of reach at that rate, both for `make lib` and for signoff's arcs
 check, which simulates every group. Its count has to come down before it is characterised, for
 example by grouping over the states of the inputs that share a stage with the arc's input only,
 and that stands in cell:cmp62_1's row of signoff/pending. cmp42_1's own count is measured when it
