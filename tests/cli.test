@@ -119,7 +119,7 @@ test cli-16 {char with a garbled states.tcl: exit 2, naming it, nothing written}
     puts $f "set states \{A,Y \{\{\}\}"
     close $f
     lassign [apc_in $bare char inv_1 -corners typ] code out err
-    list $code [string match "apc: */cells/inv_1/states.tcl cannot be read: missing close-brace" $err] [file exists [file join $bare build]]
+    list $code [string match "apc: */cells/inv_1/states.tcl cannot be read: missing close-brace; run tclsh apc.tcl char inv_1 -search" $err] [file exists [file join $bare build]]
 } -result {2 1 0}
 
 finish
