@@ -7,10 +7,10 @@ CPU is user plus system time.
 
 ## .ci/run, a fresh clone with an empty HOME
 
-Two runs of commit 644b601 (the twelve row cells drawn, eight of them characterised, ha_1 and fa_1
-among them, the routed block, the xorunit bench), one on all cores and one under
-`taskset -c 0,1`, each as `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, from their
-`build/ci-times.txt` and `/usr/bin/time`. Both printed "195 passed, 0 failed" and
+Two runs of commit 3882280 (the twelve row cells drawn, eight of them characterised, fa_1 with
+its conditional timing groups, the routed block, the xorunit bench), one on all cores and one
+under `taskset -c 0,1`, each as `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, from
+their `build/ci-times.txt` and `/usr/bin/time`. Both printed "228 passed, 0 failed" and
 "SIGNOFF OPEN apc (not signed off): 13 passed; open: spec, goals".
 
 CI does not characterise. `make test` first runs `make verify`, which holds the committed Liberty
@@ -22,37 +22,38 @@ cost more than CI has on two cores (the reckoning below).
 | part | all cores: wall | CPU | 2 cores: wall | CPU |
 |---|---|---|---|---|
 | tools: check, install what is missing | not timed | | not timed | |
-| build from clean (`make -j views`) | 4.9 s | 27.4 s | 14.2 s | 25.9 s |
-| the routed block (`make block`) | 13.8 s | 16.4 s | 14.9 s | 17.7 s |
-| `make -j test` (verify, tests, signoff run) | 1712.2 s | 3501.2 s | 2323.4 s | 3692.7 s |
-| the whole of .ci/run | 1732 s | 3546 s | 2353 s | 3737 s |
+| build from clean (`make -j views`) | 5.1 s | 27.3 s | 12.6 s | 23.6 s |
+| the routed block (`make block`) | 14.9 s | 18.0 s | 14.3 s | 17.4 s |
+| `make -j test` (verify, tests, signoff run) | 1833.5 s | 3802.2 s | 2058.3 s | 3220.7 s |
+| the whole of .ci/run | 1855 s | | 2086 s | |
 
-On 2 cores the whole run takes 39.2 minutes of the 60 allowed, against 9.7 minutes for commit
-b2e2cfa. tests/step.test is most of the growth: with fa_1 and ha_1 it runs char's deck beside
-the 1 ps deck on 480 transients more than before (below), each on both decks. The tests run one file after another;
-step.test alone runs its cells and corners side by side.
+On 2 cores the whole run takes 34.8 minutes of the 60 allowed. The runs of commit 644b601, before
+the timing groups, took 28.9 minutes on all cores and 39.2 on 2; the machine's speed varies by
+that much from hour to hour (step.test alone took 1576 s on 2 cores then and 1357 s now), so the
+groups' own cost is read from the parts: tests/groups.test, tests/sta.test and
+tests/history.test add 12.5 s on 2 cores, and signoff's arcs check has 80 items more (below).
+The tests run one file after another; step.test alone runs its cells and corners side by side.
 
-From commit 38ac08e on, check.test has one more whole `apc.tcl check` (check-4b, on fa_1), which
-the runs above predate; one check of fa_1 took 28.8 s on one core (fa_1 and ha_1, below).
-
-`make verify` alone, in the clones after those runs: 88.1 s wall and 238.8 s CPU on all cores,
-141.4 s wall and 232.6 s CPU under `taskset -c 0,1`. fa_1 is 121 s CPU of it.
+`make verify` alone, in the clones of commit 644b601 after their runs: 88.1 s wall and 238.8 s
+CPU on all cores, 141.4 s wall and 232.6 s CPU under `taskset -c 0,1`. fa_1 is 121 s CPU of it.
+The groups left its runs as they were (Timing groups, below).
 
 The wall time of each test file as `tests/all.tcl` prints it:
 
 | file | all cores | 2 cores | what costs |
 |---|---|---|---|
-| step.test | 1157.0 s | 1576.0 s | design review R12: char's deck beside the 1 ps deck, inv_1's 49 points and the five of every arc of buf_4, ha_1 and fa_1 at two corners, eight processes side by side; fa_1's 180 transients at slow on the 1 ps deck, one process, set the wall time on all cores |
-| verdicts.test | 159.8 s | 126.7 s | two whole `apc.tcl check` runs (a folder with a space, an X card) and the planted faults |
-| check.test | 126.6 s | 139.0 s | whole `apc.tcl check` runs; the kit's DRC deck is most of each |
-| char.test | 37.4 s | 44.8 s | char-13, the search on the kit's mux2_1; char-14, xor2_1's every side state at the table's corners |
-| xorunit.test | 34.1 s | 31.2 s | xorunit-6: the bench at typ and OpenSTA twice |
-| views.test | 30.5 s | 32.7 s | `signoff extract` of each cell |
-| stamp.test | 16.1 s | 19.9 s | five `char -verify` runs on copies, each with its own extraction |
-| second.test | 7.1 s | 8.4 s | `signoff extract` of inv_1 and the two hand-written decks |
-| cli.test, template.test | 12.2 s | 11.9 s | |
-| lef.test | 3.6 s | 4.1 s | OpenROAD reads every LEF twice |
-| block, cells, liberty, verilog | 5.2 s | 5.8 s | |
+| step.test | 1249.8 s | 1356.9 s | design review R12: char's deck beside the 1 ps deck, inv_1's 49 points and the five of every arc of buf_4, ha_1 and fa_1 at two corners, eight processes side by side; fa_1's 180 transients at slow on the 1 ps deck, one process, set the wall time on all cores |
+| check.test | 181.5 s | 136.1 s | whole `apc.tcl check` runs, check-4b on fa_1 among them; the kit's DRC deck is most of each |
+| verdicts.test | 119.8 s | 137.2 s | two whole `apc.tcl check` runs (a folder with a space, an X card) and the planted faults |
+| char.test | 39.4 s | 31.1 s | char-13, the search on the kit's mux2_1; char-14, xor2_1's every side state at the table's corners |
+| xorunit.test | 28.2 s | 43.8 s | xorunit-6: the bench at typ and OpenSTA twice |
+| views.test | 28.2 s | 32.7 s | `signoff extract` of each cell |
+| stamp.test | 19.8 s | 12.6 s | five `char -verify` runs on copies, each with its own extraction |
+| groups.test | 12.7 s | 10.7 s | groups-12 reads every combinational cell of the kit's typ Liberty |
+| cli.test, template.test | 11.2 s | 11.1 s | |
+| second.test | 7.3 s | 5.2 s | `signoff extract` of inv_1 and the two hand-written decks |
+| lef.test | 5.2 s | 3.3 s | OpenROAD reads every LEF twice |
+| block, cells, liberty, verilog, sta, history | 10.1 s | 7.0 s | sta.test runs OpenSTA six times |
 
 ## Each signoff check
 
@@ -61,20 +62,20 @@ checks side by side, so on 2 cores each waits for the others.
 
 | check | all cores | 2 cores |
 |---|---|---|
-| abutment (300 junctions in 22 rows) | 41.2 s | 93.0 s |
-| arcs (355 items) | 39.7 s | 148.6 s |
-| spec (the xorunit bench at typ and slow) | 38.9 s | 43.8 s |
-| logic | 25.7 s | 116.3 s |
-| drc | 23.4 s | 107.8 s |
-| routed (the block's DRC and LVS) | 20.7 s | 102.8 s |
-| faults (via1_on_rail and fa_cut_xor's two entries) | 10.5 s | 27.7 s |
-| lvs, pex | 4.0 s each | 11.6 s each |
-| lef, original | 2.6 s, 2.5 s | 8.8 s, 8.7 s |
-| liberty | 1.3 s | 1.8 s |
-| rebuilt, lock, goals | 0.3 s, 0.2 s, 0.0 s | 0.3 s, 0.1 s, 0.0 s |
+| abutment (300 junctions in 22 rows) | 35.5 s | 88.5 s |
+| arcs (435 items) | 32.8 s | 134.8 s |
+| spec (the xorunit bench at typ and slow) | 37.9 s | 40.4 s |
+| logic | 21.6 s | 108.1 s |
+| drc | 21.5 s | 100.9 s |
+| routed (the block's DRC and LVS) | 13.6 s | 80.4 s |
+| faults (via1_on_rail and fa_cut_xor's two entries) | 9.9 s | 22.3 s |
+| lvs, pex | 3.4 s each | 12.0 s each |
+| lef, original | 2.0 s, 1.9 s | 10.4 s, 10.2 s |
+| liberty | 1.1 s | 1.5 s |
+| rebuilt, lock, goals | 0.2 s, 0.2 s, 0.0 s | 0.4 s, 0.0 s, 0.0 s |
 
 signoff's arcs check per cell, run alone under `taskset -c 0,1` with a private configuration of
-that clone that lists tap_1 and the cell (not committed): inv_1 18 items in 2.8 s wall and 3.6 s
+the clone of commit b2e2cfa that lists tap_1 and the cell (not committed): inv_1 18 items in 2.8 s wall and 3.6 s
 CPU, buf_4 18 items in 4.6 s and 6.2 s, xor2_1 66 items in 5.6 s and 8.1 s, xnor2_1 62 items in
 6.1 s and 9.0 s.
 
