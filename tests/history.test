@@ -98,4 +98,18 @@ test history-9 {a missing log, a garbled line, a failed measure, a missing run o
     "history: .../unsettled.txt: in run 2 (A fall -> X, B = 1, from a history edge, slew 0.0186 ns, load 0.001 pF) X ends at 0.93 V, not at 1.2 V" \
     "history: .../cut.txt: the session did not reach its end"]
 
+proc ratio_row {corner delay slew} {
+    dict create corner $corner edge "fall -> rise" run {i 0 j 0} delay $delay slew $slew settled 1
+}
+
+test history-10 {the least ratios: each figure's least and where, unequal values in both orders; no rows give -} -body {
+    set a [ratio_row typ 0.95 0.90]
+    set b [ratio_row slow 0.93 0.97]
+    list [history::least [list $a $b]] [history::least [list $b $a]] [history::least {}] \
+        [llength [history::pick [list $a $b] corner slow]]
+} -result [list \
+    {delay {0.93 {slow, fall -> rise, 0,0}} slew {0.90 {typ, fall -> rise, 0,0}}} \
+    {delay {0.93 {slow, fall -> rise, 0,0}} slew {0.90 {typ, fall -> rise, 0,0}}} \
+    {delay {- -} slew {- -}} 1]
+
 finish

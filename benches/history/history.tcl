@@ -323,6 +323,37 @@ proc history::state_name {vector} {
     return [join [lmap {pin level} $vector {string cat $pin " = " $level}] ", "]
 }
 
+# --- the report ---
+
+# The rows whose keys have the given values
+proc history::pick {rows args} {
+    set found {}
+    foreach row $rows {
+        set match 1
+        dict for {key value} $args {
+            if {[dict get $row $key] ne $value} { set match 0 }
+        }
+        if {$match} { lappend found $row }
+    }
+    return $found
+}
+
+# {delay {ratio where} slew {ratio where}}: the least of each over rows, "-" for no rows.
+# where is "corner, edge, i,j" of the row that holds it; a tie keeps the first.
+proc history::least {rows} {
+    set found {delay {- -} slew {- -}}
+    foreach row $rows {
+        foreach figure {delay slew} {
+            set value [dict get $row $figure]
+            if {[lindex [dict get $found $figure] 0] eq "-" || $value < [lindex [dict get $found $figure] 0]} {
+                dict set found $figure [list $value "[dict get $row corner], [dict get $row edge],\
+                    [dict get $row run i],[dict get $row run j]"]
+            }
+        }
+    }
+    return $found
+}
+
 # --- the log ---
 
 # {id {delay slew vstart vend nets {net volts ...}}} of every run, seconds and volts. A missing

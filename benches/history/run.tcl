@@ -75,34 +75,6 @@ proc levels_text {dc history} {
     return [expr {[llength $parts] ? [join $parts ", "] : "-"}]
 }
 
-# the rows whose keys have the given values
-proc pick {rows args} {
-    set found {}
-    foreach row $rows {
-        set match 1
-        dict for {key value} $args {
-            if {[dict get $row $key] ne $value} { set match 0 }
-        }
-        if {$match} { lappend found $row }
-    }
-    return $found
-}
-
-# {delay {ratio where} slew {ratio where}}: the least of each over rows, "-" for no rows
-proc least {rows} {
-    set found {delay {- -} slew {- -}}
-    foreach row $rows {
-        foreach figure {delay slew} {
-            set value [dict get $row $figure]
-            if {[lindex [dict get $found $figure] 0] eq "-" || $value < [lindex [dict get $found $figure] 0]} {
-                dict set found $figure [list $value "[dict get $row corner], [dict get $row edge],\
-                    [dict get $row run i],[dict get $row run j]"]
-            }
-        }
-    }
-    return $found
-}
-
 proc below {found notable} {
     foreach figure {delay slew} {
         set value [lindex [dict get $found $figure] 0]
@@ -250,7 +222,7 @@ if {[catch {
             lappend out "## $cell at $corner" ""
             set head {arc state edge point {delay DC} {delay history} ratio {slew DC} {slew history} ratio output before after levels}
             lappend out [row $head] [row [lrepeat [llength $head] ---]]
-            foreach row [pick $rows cell $cell corner $corner] {
+            foreach row [history::pick $rows cell $cell corner $corner] {
                 set run [dict get $row run]
                 set dc [dict get $row dc]
                 set history [dict get $row history]
@@ -279,9 +251,9 @@ if {[catch {
     set settled_count 0
     foreach key $states {
         lassign $key cell arc state
-        set mine [pick $rows cell $cell arc $arc state $state]
-        set all [least $mine]
-        set calm [least [pick $mine settled 1]]
+        set mine [history::pick $rows cell $cell arc $arc state $state]
+        set all [history::least $mine]
+        set calm [history::least [history::pick $mine settled 1]]
         if {[below $all $notable]} { incr notable_count }
         if {[below $calm $notable]} { incr settled_count }
         set nets {}
@@ -300,8 +272,8 @@ if {[catch {
     lappend out "## Least ratios" "" [row {cell corner delay slew {delay, settled} {slew, settled}}] [row [lrepeat 6 ---]]
     foreach cell [concat $cells every] {
         foreach corner $corners {
-            set mine [expr {$cell eq "every" ? [pick $rows corner $corner] : [pick $rows cell $cell corner $corner]}]
-            lappend out [row [list $cell $corner {*}[where [least $mine]] {*}[where [least [pick $mine settled 1]]]]]
+            set mine [expr {$cell eq "every" ? [history::pick $rows corner $corner] : [history::pick $rows cell $cell corner $corner]}]
+            lappend out [row [list $cell $corner {*}[where [history::least $mine]] {*}[where [history::least [history::pick $mine settled 1]]]]]
         }
     }
     lappend out "" "Cases simulated, of every arc, state and input edge:"
