@@ -698,7 +698,9 @@ proc apc::tables {cell entry corner runs results} {
             dict set figures $out_edge $state slew $point [expr {[dict get $result slew] * 1e9}]
             dict set figures $out_edge $state energy $point [expr {$energy * 1e12}]
 
-            # Pin capacitance: the charge the input takes over its whole edge, at the middle point.
+            # Pin capacitance at the middle point: the charge the input source delivers from before
+            # its ramp until the run stops (every output settled, the supply current died down),
+            # Miller charge after the ramp included, over vdd.
             if {[dict get $run i] == $middle && [dict get $run j] == $middle} {
                 set edge [dict get $run edge]
                 set charge [expr {[dict get $result qin] * ($edge eq "rise" ? -1 : 1)}]

@@ -53,11 +53,13 @@ path holds a space works.
 
 char simulates the netlist that `signoff extract` writes, one ngspice session per cell and
 corner (typ: mos_tt, 1.20 V, 25 C; slow: mos_ss, 1.08 V, 125 C), on the kit's 7 x 7 index with
-the loads scaled by the cell's drive. Each input ramp is written in ten PWL pieces, the time step
-is held under a twentieth of a guess of the output slew (at most 10 ps), and a run stops once the
-ramp is over, every output is within 0.1% of its final level and the supply current has died down.
-tests/step.test holds this to a 1 ps deck. scripts/liberty.tcl writes the Liberty of each corner
-(library `apc`).
+the loads scaled by the cell's drive. These are the only corners characterised. At 1.08 V the
+cells are slower cold than hot, and at mos_ss, 1.08 V and -40 C every logic cell was seen slower
+than the slow Liberty, so that Liberty does not bound a chip that runs below 125 C. Each input
+ramp is written in ten PWL pieces, the time step is held under a twentieth of a guess of the
+output slew (at most 10 ps), and a run stops once the ramp is over, every output is within 0.1%
+of its final level and the supply current has died down. tests/step.test holds this to a 1 ps
+deck. scripts/liberty.tcl writes the Liberty of each corner (library `apc`).
 
 `make -j"$(nproc)" lib` characterises every cell at both corners and writes
 views/lib/apc_typ_1p20V_25C.lib and views/lib/apc_slow_1p08V_125C.lib, which are committed, with

@@ -210,8 +210,11 @@ series. No output glitches on any single toggle at either corner, which is the a
 inv_1 drives and loads every delay bench, so it should cost what the kit's inverter costs. The
 bench `tclsh benches/inv1_vs_kit/bench.tcl` puts both netlists from `signoff extract` side by
 side at typ (mos_tt, 1.20 V, 25 C), with a 50 ps input slew (20% to 80%), a 5 fF load and a
-fan-out of four copies of the same cell. Input capacitance is the charge A takes over a whole
-edge, divided by vdd. The figures below are from its run at commit 399ebcf.
+fan-out of four copies of the same cell. Input capacitance is the charge A takes in the copy
+loaded by 5 fF, over vdd, from 0.1 ns before its ramp until 0.9 ns (rise) or 1.0 ns (fall, the
+end of the run) after the ramp begins, Miller charge after the ramp included. The bench fails
+unless Y is within 1% of its rail when the fall begins and at the end of the run. The figures
+below are from its run at commit 399ebcf.
 
 | figure | sg13g2_inv_1 | inv_1 | ratio |
 |---|---|---|---|
@@ -237,7 +240,10 @@ A 3.244 fF too.
 (design review O2) in one ngspice session per cell and corner: cornerMOSlv's mos_tt at 1.20 V and
 25 C, mos_ss at 1.08 V and 125 C, VNW at vdd and VPW at 0. The input is a straight ramp whose
 20-80% time is the table's slew, so the ramp lasts slew / 0.6. Delays are taken at 50%, slews
-from 20% to 80%, as the kit's Liberty does.
+from 20% to 80%, as the kit's Liberty does. An output that is not measured carries the index's
+first load, 0.001 pF. A heavier load there moves the measured output of ha_1 and fa_1 beyond their
+tables (ha_1's CO is slower with S loaded), so the tables hold with the other output lightly
+loaded.
 
 The ramp is written as ten collinear PWL pieces, so that every piece end is a breakpoint and the
 edge is resolved, and TMAX is min(g / 20, 10 ps), where g = 20 ps + 5 ns/pF x load / drive is a
@@ -257,7 +263,7 @@ The other figures are measured like this:
 
 | figure | how |
 |---|---|
-| input capacitance | the charge the input source delivers over its whole edge, over vdd, at the middle point (slew 0.3294 ns, the fourth load); rise and fall apart, the largest over the pin's arcs |
+| input capacitance | the charge the input source delivers from before its ramp until the run stops (every output settled, the supply current died down), Miller charge after the ramp included, over vdd, at the middle point (slew 0.3294 ns, the fourth load); rise and fall apart, the largest over the pin's arcs |
 | internal energy | the energy from VDD and VNW over the transient, less the leakage over that time and less what charging the load took from VDD (its capacitance times vdd times the swing the output made). An output fall can give a negative value: the input's edge pushes charge back into VDD through the PMOS gate. |
 | leakage | an operating point for every input state; the power from every source, the input's gate current included |
 
